@@ -1,0 +1,33 @@
+* One bit of every word: 16 bitcells on a bitline pair with its precharge, write driver and
+* sense amplifier. This is the core that is drawn.
+.subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_B WEN SAE D CKR Q SLP VDDA VDDP VSS
+
+* CELLS
+xcell0 BL BLB WL0 VDDA VSS bitcell
+xcell1 BL BLB WL1 VDDA VSS bitcell
+xcell2 BL BLB WL2 VDDA VSS bitcell
+xcell3 BL BLB WL3 VDDA VSS bitcell
+xcell4 BL BLB WL4 VDDA VSS bitcell
+xcell5 BL BLB WL5 VDDA VSS bitcell
+xcell6 BL BLB WL6 VDDA VSS bitcell
+xcell7 BL BLB WL7 VDDA VSS bitcell
+xcell8 BL BLB WL8 VDDA VSS bitcell
+xcell9 BL BLB WL9 VDDA VSS bitcell
+xcell10 BL BLB WL10 VDDA VSS bitcell
+xcell11 BL BLB WL11 VDDA VSS bitcell
+xcell12 BL BLB WL12 VDDA VSS bitcell
+xcell13 BL BLB WL13 VDDA VSS bitcell
+xcell14 BL BLB WL14 VDDA VSS bitcell
+xcell15 BL BLB WL15 VDDA VSS bitcell
+
+* PERIPHERY
+xprecharge BL BLB PRE_B VDDP precharge
+xwrite BL BLB D CKR WEN VDDP VSS write_driver
+xsense BL BLB SAE Q SLP VDDP VSS sense_amp
+
+* BITLINE WIRES
+* 16 cells of 2.0 um and 8 um of periphery at 0.17 fF/um; its 80 ohm is left out
+cbl BL VSS 6.8f
+cblb BLB VSS 6.8f
+.ends

@@ -1,0 +1,47 @@
+Design failures
+===============
+
+Each entry is a failure met while the macro was designed, with its cause and the fix.
+
+Sense amplifier decided on its history
+--------------------------------------
+
+The first sense amplifier drove a NAND SR latch straight from its outputs. With equal bitlines it
+had a systematic offset of 28 mV, and its decision was not monotonic in the split (a 20 mV split
+flipped it one way, 0 and 50 mV the other). The NAND inputs load OUT and OUTB by different amounts
+depending on the state the latch holds, so the previous result biased the next decision. Two equal
+inverters now buffer OUT and OUTB into a NOR latch, and the reset of the inner nodes X1 and X2
+clears what is left. The offset at tt without mismatch fell to 1.6 mV and the decision became
+monotonic (offset bench, tt).
+
+Write trips taken from one DC sweep of 30 cells
+-----------------------------------------------
+
+The first write-trip deck of the bitcell search swept one bitline shared by 30 mismatched cells.
+Every cell flipped at the same voltage, with a sigma of 0.015 mV. When the first cell lost its
+state the solver restarted from a fresh operating point, where all the other cells fell too. The
+deck now ramps the bitline slowly in a transient (11 mV/ns, against a flip of about 50 ps), so each
+cell flips on its own, and the sigma came out at about 20 mV.
+
+The sleep-leakage bound per cell was not met by the search
+----------------------------------------------------------
+
+The bitcell front holds 0.8 nA per cell at the ff_hot retention voltage (0.66 V) as a constraint,
+measured with the bitlines at ground. None of the 312 candidates met it. The least leakage that
+met both margins with their guard band was 0.926 nA (bitcell front, row 1). The floor is set by
+one minimum-length pull-down and one access device, each about 0.37 nA at ff_hot and 0.6 V, plus
+the pull-up (Off-current of the sg13_lv devices). Longer NMOS leak more because of the halo
+implant, and narrower ones no less. The front of the best points that meet both margins was kept
+and its least-leakage point chosen. The ground bitline is a worst case: in sleep the bitline floats
+a few tens of millivolts up, which cuts the access device's share several times, so the sleep row
+of the whole macro decides whether the budget closes.
+
+Cells at their metastable point in the whole-macro benches
+----------------------------------------------------------
+
+The first whole-macro runs read the same value from every column. The operating point of the
+macro needs gmin stepping, which drops .nodeset, and every cell came up with q and qb both at
+0.42 V. The benches now hold only the low node of each cell at ground during the operating point
+(.ic). Its inverter then drives the high node to VDDA by itself, and the hold draws no current that
+would move the retention voltage. The bare array of the hold bench converges without gmin
+stepping, so its nodesets stand.
