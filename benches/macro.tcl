@@ -108,6 +108,12 @@ proc deck {name title start accesses last sleep_high tmax measures} {
         }
     }
     set stop [ns [expr {[rise [expr {$last + 1}]]}]]
+    if {$start eq "asleep"} {
+        lappend d "" "* The cold sleep state has no DC solution without a shunt: its conductances fall below what" \
+            "* the solver resolves. 1 Tohm on every node lowers VDDA there (the pessimistic side for" \
+            "* wake and retention) and adds about 1 nA to the ff_hot leakage." \
+            ".option rshunt=1e12"
+    }
     lappend d "" ".option klu" ".control" "set noaskquit" "save [join $saved]" "tran 10p $stop 0 $tmax" \
         "let half = @vdd\[dc\] / 2" {*}$measures ".endc" ".end"
 
@@ -171,16 +177,24 @@ set checks {
     22 0x1234 23 0x1234 24 0x0000 25 0xFFFF
 }
 deck function "whole macro: write, read, sleep, wake and read back" asleep $accesses 25 \
-    {0 1 6 11 12 13 14 15 16 21 22} 0.2n [count_errors errors $checks]
+    {0 1 6 11 12 13 14 15 16 21 22} 0.2n [list \
+        "meas tran retention find v(xmacro.vdda) at=5n > meas.log" \
+        "let retention_mv = 1e3 * retention" \
+        "echo \"settled sleep: VDDA at \$&retention_mv mV\"" \
+        {*}[count_errors errors $checks]]
 
 # Read: every Q bit toggles in each measured cycle.
 set accesses {{1 read 1} {2 read 2} {3 read 1} {4 read 14} {5 read 15}}
+set measures [access_times access_ns {3 4 5 6}]
+lappend measures "meas tran supply_low min v(xmacro.vddp) from=[ns [rise 3]] to=[ns [rise 7]] > meas.log" \
+    "let droop_mv = 1e3 * (@vdd\[dc\] - supply_low)" \
+    "echo \"reads: VDDP droops by \$&droop_mv mV\""
 deck read "whole macro: read access from the clock pin to the last Q bit" reset $accesses 6 \
-    {} 0.1n [access_times access_ns {3 4 5 6}]
+    {} 0.1n $measures
 
 # Split: bitline split of every column at the midpoint of SAE's rise in one read of each value.
 set measures {}
-lappend measures "let split_mv = 1e3"
+lappend measures "let split_mv = 1e4"
 foreach n {2 3} {
     lappend measures "meas tran enable when v(xmacro.sae)=\$&half rise=1 from=[ns [rise $n]] > meas.log"
     for {set c 0} {$c < 16} {incr c} {
@@ -215,6 +229,9 @@ deck sleep "whole macro: sleep leakage in the settled sleep state, then read bac
 # Wake: from the settled sleep state to the first read's valid data. A bit that never crosses
 # in the window was already right, so it counts from the read's own clock edge.
 set measures [list \
+    "meas tran retention find v(xmacro.vdda) at=5n > meas.log" \
+    "let retention_mv = 1e3 * retention" \
+    "echo \"settled sleep: VDDA at \$&retention_mv mV\"" \
     "meas tran wake_edge when v(clk)=\$&half rise=1 from=[ns [expr {[rise 1] - 1}]] > meas.log" \
     "meas tran read_edge when v(clk)=\$&half rise=1 from=[ns [expr {[rise 2] - 1}]] > meas.log" \
     "let valid = read_edge"]

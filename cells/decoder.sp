@@ -145,14 +145,14 @@ Cclamp clamp VSS 6.8f
 XDNAND WLG VDDP VDDP dummy_b VDDP VSS nand3
 XNDWL dummy_wl dummy_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; quarter of the WL driver
 XPDWL dummy_wl dummy_b VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u ; quarter of the WL driver
-XDL1 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.2u l=0.13u ; cell access device, as in bitcell
-XDL2 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.2u l=0.13u ; as XDL1
-XDL3 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.2u l=0.13u ; as XDL1
-XDL4 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.2u l=0.13u ; as XDL1
-XDL5 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.2u l=0.13u ; as XDL1
-XDL6 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.2u l=0.13u ; as XDL1
-XDL7 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.2u l=0.13u ; as XDL1
-XDL8 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.2u l=0.13u ; as XDL1
+XDL1 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; cell access device, as in bitcell
+XDL2 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; as XDL1
+XDL3 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; as XDL1
+XDL4 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; as XDL1
+XDL5 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; as XDL1
+XDL6 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; as XDL1
+XDL7 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; as XDL1
+XDL8 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; as XDL1
 Cdwl dummy_wl VSS 1.7f
 XDD1 dummy_wl dummy_wl_b VDDP VSS inv wn=0.15u wp=0.2u
 XDD2 dummy_wl_b dummy_late VDDP VSS inv wn=0.15u wp=0.2u

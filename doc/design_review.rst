@@ -75,9 +75,11 @@ Limits, errors and mode changes
      - A short sleep never reaches the settled state at the cold corners, and a plain operating
        point leaves the cells metastable.
      - high
-     - The function, sleep and wake benches start from a DC solution with SLEEP high and a
-       nodeset on all 512 storage nodes, with the controller in its asleep state. The sleep
-       bench prints VDDA of that state into its log.
+     - The function, sleep and wake benches start from a DC solution with SLEEP high, the
+       controller in its asleep state and the low node of each of the 256 cells held at ground
+       for the operating point (plain nodesets were dropped by gmin stepping). At the cold
+       corners that solution needs a 1 Tohm shunt on every node (Design failures). Each of the
+       three benches prints VDDA of that state into its log.
      - function, sleep and wake benches
    * - L3
      - A ready handshake lost the access launched at the entry edge and cost a cycle at wake.
@@ -125,8 +127,8 @@ Budgets
        array.
      - high
      - The off-current was measured first (Off-current of the sg13_lv devices). The bitcell front
-       holds 0.8 nA per cell at the ff_hot retention voltage as a constraint. HP is 3 um, no
-       larger than the wake needs.
+       holds 0.8 nA per cell at the ff_hot retention voltage as a constraint. HP has a long
+       channel (0.26 um), which leaks less per micron than a minimum one.
      - ``sleep_leakage`` row, the bitcell front, ``ioff`` bench
    * - B2
      - The cold settled state takes about 1 ms of simulated time.

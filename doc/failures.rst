@@ -45,3 +45,37 @@ macro needs gmin stepping, which drops .nodeset, and every cell came up with q a
 (.ic). Its inverter then drives the high node to VDDA by itself, and the hold draws no current that
 would move the retention voltage. The bare array of the hold bench converges without gmin
 stepping, so its nodesets stand.
+
+Sense enable far later than the split needed
+--------------------------------------------
+
+The first sense-enable chain had a long (0.5 um) pull-down in its first stage so that it would
+stretch with the cell current. On the whole macro the split at SAE came out at 932 mV at tt and
+736 mV at sf_cold (split bench), against the 270 mV that six offset budgets need. The bitline
+discharges at about 3 V/ns, so the chain mostly added access time. The first stage is now at
+minimum length. The split fell to 820 mV at tt and 666 mV at sf_cold, still well above 270 mV,
+because the WL-to-SAE path of read gate, dummy WL, two inverters, NAND3 and the SAE driver already
+takes 0.25 ns at tt. A shorter path needs a replica bitline, which is later work.
+
+VDDP drooped by 150 mV in every read
+------------------------------------
+
+The first periphery header (HP, 3 um at L = 0.13 um) and 0.2 pF of rail capacitance let VDDP fall
+by 120 to 150 mV about 1.5 ns after the rising edge of a read at tt, when the 16 sense amplifiers
+resolve and the 16 Q drivers switch their loads. A header of 8 um with 1 pF of gate-oxide decap
+still left 105 mV. HP is now 40 um at L = 0.26 um, which is stronger than the first cut and leaks
+less per micron, with 3 pF of decap on VDDP, and the droop is near 70 mV at tt (the read bench
+prints it). The decap collapses with VDDP in sleep, so it adds no sleep leakage.
+
+No DC solution for the sleep state at the cold corners
+------------------------------------------------------
+
+The function, sleep and wake benches start from the DC solution of the settled sleep state. At
+ss_cold the solver failed in gmin stepping, source stepping and the transient start alike, with
+every node ending at NaN. Tighter pivot tolerances, a smaller abstol, the sparse solver instead of
+KLU and the first-cut header all failed the same way, while the same deck converged at tt and
+ff_hot and the bare array of the hold bench converged at ss_cold. At -40 C the conductances of the
+collapsed periphery and the retained cells fall below what the solver resolves. The three benches
+that start asleep now carry a shunt of 1 Tohm on every node (rshunt). At ss_cold it holds VDDA at
+0.44 V in place of the 0.61 V that the hold bench finds, which is the pessimistic side for both the
+wake time and retention.
