@@ -111,7 +111,7 @@ proc deck {name title start accesses last sleep_high tmax measures} {
     if {$start eq "asleep"} {
         lappend d "" "* The cold sleep state has no DC solution without a shunt: its conductances fall below what" \
             "* the solver resolves. 1 Tohm on every node lowers VDDA there (the pessimistic side for" \
-            "* wake and retention) and adds about 1 nA to the ff_hot leakage." \
+            "* wake and retention) and adds 1 pA per volt of each node to the ff_hot leakage." \
             ".option rshunt=1e12"
     }
     lappend d "" ".option klu" ".control" "set noaskquit" "save [join $saved]" "tran 10p $stop 0 $tmax" \
@@ -188,7 +188,11 @@ set accesses {{1 read 1} {2 read 2} {3 read 1} {4 read 14} {5 read 15}}
 set measures [access_times access_ns {3 4 5 6}]
 lappend measures "meas tran supply_low min v(xmacro.vddp) from=[ns [rise 3]] to=[ns [rise 7]] > meas.log" \
     "let droop_mv = 1e3 * (@vdd\[dc\] - supply_low)" \
-    "echo \"reads: VDDP droops by \$&droop_mv mV\""
+    "echo \"reads: VDDP droops by \$&droop_mv mV\"" \
+    "meas tran clock_edge when v(clk)=\$&half rise=1 from=[ns [expr {[rise 4] - 1}]] > meas.log" \
+    "meas tran wordline_edge when v(xmacro.wl1)=\$&half rise=1 from=[ns [expr {[rise 4] - 1}]] > meas.log" \
+    "let wordline_ns = 1e9 * (wordline_edge - clock_edge)" \
+    "echo \"reads: WL1 rises \$&wordline_ns ns after CLK\""
 deck read "whole macro: read access from the clock pin to the last Q bit" reset $accesses 6 \
     {} 0.1n $measures
 

@@ -60,7 +60,29 @@ at once, following the row of edge k.
 Characteristics
 ---------------
 
-RESULTS_TABLE
+All figures are from the schematic, at the corners of the specification: tt (1.2 V, 27 C),
+ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V,
+85 C). Margins are mean minus three sigma of 30 mismatch samples. Each figure comes from
+``signoff sim signoff/damrow.toml BENCH --corner CORNER`` with the bench named, and is the worst
+of the corners run.
+
+======================================== ============ ============== ========= ============
+Parameter                                Limit        Value          Corner    Bench
+======================================== ============ ============== ========= ============
+Read access, clock edge to valid Q       5 ns max     2.28 ns        ss_cold   read
+Read noise margin                        100 mV min   119.9 mV       ff_hot    butterfly
+Write margin (bitline write trip)        200 mV min   247.5 mV       ss_cold   write_trip
+Hold margin at the retention voltage     50 mV min    112.5 mV       fs_hot    hold
+Sleep leakage                            300 nA max   206.5 nA       ff_hot    sleep
+Retention voltage in sleep (VDDA)                     691 mV         ff_hot    sleep
+Wake-up to first valid read              30 ns max    22.3 ns        ss_cold   wake
+Supply current, 50 MHz, reads and writes 80 uA max    58.3 uA        tt        supply
+Sense amplifier offset sigma             45 mV max    41.4 mV        ff_hot    offset
+Bitline split at SAE                     270 mV min   667.8 mV       sf_cold   split
+Function, write, sleep, wake, read back  0 errors     0              all five  function
+======================================== ============ ============== ========= ============
+
+The stretch figures are 3.5 ns of access, which is met, and 120 nA of sleep leakage, which is not.
 
 Plots
 -----

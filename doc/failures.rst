@@ -77,5 +77,5 @@ KLU and the first-cut header all failed the same way, while the same deck conver
 ff_hot and the bare array of the hold bench converged at ss_cold. At -40 C the conductances of the
 collapsed periphery and the retained cells fall below what the solver resolves. The three benches
 that start asleep now carry a shunt of 1 Tohm on every node (rshunt). At ss_cold it holds VDDA at
-0.44 V in place of the 0.61 V that the hold bench finds, which is the pessimistic side for both the
-wake time and retention.
+0.44 V in place of the 0.56 V that the hold bench finds with no shunt, which is the pessimistic
+side for both the wake time and retention (function bench and hold bench at ss_cold).

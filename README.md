@@ -49,11 +49,30 @@ estimated wire loads.
 
 ## Results
 
-Each figure is from the schematic (junction areas and estimated wire loads) and names the run that
-made it. Runs named `signoff run` are the whole sign-off of RESULTS_RUN; the others are single
-benches of `signoff sim signoff/damrow.toml BENCH --corner CORNER` on the same netlists.
+Every figure is from the schematic, with junction areas and estimated wire loads, and names the
+single bench run that made it (`signoff sim`, on the netlists of this commit). A row over several
+corners gives its worst corner. The whole sign-off (`signoff run`) repeats each of them at every
+corner of its row.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Run (`signoff sim signoff/damrow.toml ...`) |
+|---|---|---|---|---|
+| function_typical | 0 bits | 0 bits | tt | `function --corner tt` |
+| function | 0 bits | 0 bits at each of the five corners | all | `function --corner C` for each corner |
+| read_access | at most 5 ns | 2.28 ns (1.38 ns at tt), the column not yet extracted | ss_cold | `read --corner ss_cold` |
+| read_access_stretch | at most 3.5 ns | 2.28 ns | ss_cold | as above |
+| read_noise_margin, mean - 3 sigma | at least 100 mV | 119.9 mV, worst of five corners (127.8 at fs_hot) | ff_hot | `butterfly --corner C --samples 30` |
+| write_margin, mean - 3 sigma | at least 200 mV | 247.5 mV, worst of five corners (253.3 at sf_cold) | ss_cold | `write_trip --corner C --samples 30` |
+| hold_margin, mean - 3 sigma | at least 50 mV | 119.2 mV (236.8 at ff_hot) | ss_cold | `hold --corner C --samples 30` |
+| sleep_leakage | at most 300 nA | 206.5 nA | ff_hot | `sleep --corner ff_hot` |
+| sleep_readback | 0 bits | 0 bits | ff_hot | as above |
+| sleep_leakage_stretch | at most 120 nA | 206.5 nA, not met | ff_hot | as above |
+| wake_up | at most 30 ns | 22.3 ns | ss_cold | `wake --corner ss_cold` |
+| supply_current | at most 80 uA | 58.3 uA | tt | `supply --corner tt` |
+| model_access | at most 15 % | not built | | |
+| controller_bench, controller_reset, controller_route and the four slack rows | | not built | | |
+| offset_sigma (project row) | at most 45 mV | 41.4 mV, worst of five corners (tt 37.0) | ff_hot | `offset --corner C --samples 30` |
+| split_six_sigma (project row) | at least 270 mV | 667.8 mV, worst of five corners | sf_cold | `split --corner C` |
+| hold_margin_fs_hot (project row) | at least 50 mV | 112.5 mV | fs_hot | `hold --corner fs_hot --samples 30` |
 
 Only a run whose last line is SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN, and
 every open item, with its reason, stands in `signoff/pending`. The column is not drawn yet, so read
@@ -76,12 +95,19 @@ bottom-up through equations.
 
 No bitcell met the bound of 0.8 nA per cell with its bitlines at ground (the least was 0.93 nA),
 so the front holds the best points that meet both margins, and the least-leakage one was taken
-(doc/failures.rst). The macro choice is the least leakage within 2 ns of predicted access, then the
+(Design failures, "The sleep-leakage bound per cell was not met by the search"). The macro choice is the least leakage within 2 ns of predicted access, then the
 least energy: bitcell row 1 with sense amplifier row 13.
 
 | Figure | Predicted by `sizing/macro.tcl` | Transistors |
 |---|---|---|
-PREDICTION_TABLE
+| Access time at ss_cold | 1.49 ns | 2.28 ns (read bench) |
+| Energy per access at tt | 1.30 pJ | 1.40 pJ (58.3 uA x 1.2 V / 50 MHz, supply bench, alternating reads and writes) |
+| Sleep leakage at ff_hot | 267 nA (cells at 0.93 nA with bitlines at ground, plus 30 nA of periphery) | 206.5 nA (sleep bench, bitlines floating) |
+
+The access prediction took 0.80 ns from the clock pin to the wordline, an estimate made before the
+decoder was built. On transistors the wordline rises 1.23 ns after the clock at ss_cold (read bench), and the
+sense enable waits longer than six offset budgets need (the split is 668 mV at sf_cold, where
+270 mV would do), which together make up most of the difference.
 
 ## Commands
 
@@ -96,7 +122,7 @@ make test        # the Tcl tests of the search, butterfly, reader, combination a
 `make signoff` runs the whole sign-off, `make sizing` the searches and `make plots` the datasheet
 plots. signoff is a required tool: the project judges its figures with it and writes no checks of
 its own for what it checks. CI (`.ci/run`) builds everything from source, runs `make test`, then
-`signoff run` on every configuration in `signoff/`. CI_TIME
+`signoff run` on every configuration in `signoff/`.
 
 ## Documents
 
