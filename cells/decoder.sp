@@ -21,46 +21,46 @@ Rckr ckr_near CKR 80
 Cckr2 CKR VSS 3.4f
 
 * WAKE GATING
-XEN1 WL_EN enable_b VDDP VSS inv wn=0.15u wp=0.2u
-XEN2 enable_b enable VDDP VSS inv wn=0.3u wp=0.45u
-XCLAMPDRV WL_EN clamp VDD VSS inv wn=0.3u wp=0.45u
+XEN1 WL_EN enable_b VDDP VSS inv wn=0.15u wp=0.2u ; minimum, it drives XEN2 only
+XEN2 enable_b enable VDDP VSS inv wn=0.3u wp=0.45u ; gate input of XGNAND and the CE and WE register clears
+XCLAMPDRV WL_EN clamp VDD VSS inv wn=0.3u wp=0.45u ; on VDD so the clamps hold in sleep, 16 small gates
 
 * INPUT REGISTERS
 * Each input passes two inverters, as the clock does. The long first stage
 * keeps the data later than the register clock at every corner, so the pin
 * hold time stays negative.
-XCED1 CE ce_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u
-XCED2 ce_n ce_late VDDP VSS inv wn=0.3u wp=0.45u
+XCED1 CE ce_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; long and weak: the input arrives after the register clock at every corner
+XCED2 ce_n ce_late VDDP VSS inv wn=0.3u wp=0.45u ; restores the slow edge of XCED1
 XCEREG ce_late clock enable ce_q ce_qb VDDP VSS dff
-XWED1 WE we_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u
-XWED2 we_n we_late VDDP VSS inv wn=0.3u wp=0.45u
+XWED1 WE we_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XCED1
+XWED2 we_n we_late VDDP VSS inv wn=0.3u wp=0.45u ; as XCED2
 XWEREG we_late clock enable we_q WEQB VDDP VSS dff
-XA0D1 A0 a0_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u
-XA0D2 a0_n a0_late VDDP VSS inv wn=0.3u wp=0.45u
+XA0D1 A0 a0_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XCED1
+XA0D2 a0_n a0_late VDDP VSS inv wn=0.3u wp=0.45u ; as XCED2
 XA0REG a0_late clock VDDP a0_q a0_qb VDDP VSS dff
-XA1D1 A1 a1_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u
-XA1D2 a1_n a1_late VDDP VSS inv wn=0.3u wp=0.45u
+XA1D1 A1 a1_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XCED1
+XA1D2 a1_n a1_late VDDP VSS inv wn=0.3u wp=0.45u ; as XCED2
 XA1REG a1_late clock VDDP a1_q a1_qb VDDP VSS dff
-XA2D1 A2 a2_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u
-XA2D2 a2_n a2_late VDDP VSS inv wn=0.3u wp=0.45u
+XA2D1 A2 a2_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XCED1
+XA2D2 a2_n a2_late VDDP VSS inv wn=0.3u wp=0.45u ; as XCED2
 XA2REG a2_late clock VDDP a2_q a2_qb VDDP VSS dff
-XA3D1 A3 a3_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u
-XA3D2 a3_n a3_late VDDP VSS inv wn=0.3u wp=0.45u
+XA3D1 A3 a3_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XCED1
+XA3D2 a3_n a3_late VDDP VSS inv wn=0.3u wp=0.45u ; as XCED2
 XA3REG a3_late clock VDDP a3_q a3_qb VDDP VSS dff
 
 * WL CLOCK
 * Clear pulse of about three long stages after each falling edge
-XRC1 clock clear_1 VDDP VSS inv wn=0.15u wp=0.2u
-XRC2 clear_1 clear_2 VDDP VSS inv wn=0.15u wp=0.2u l=0.6u
-XRC3 clear_2 clear_3 VDDP VSS inv wn=0.15u wp=0.2u l=0.6u
-XRC4 clear_3 clear_4 VDDP VSS inv wn=0.15u wp=0.2u l=0.6u
-XRCN clear_1 clear_4 replica_clear VDDP VSS nand2 wn=0.3u wp=0.3u
+XRC1 clock clear_1 VDDP VSS inv wn=0.15u wp=0.2u ; minimum, it starts the clear pulse
+XRC2 clear_1 clear_2 VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; long stage sets the clear pulse width
+XRC3 clear_2 clear_3 VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XRC2
+XRC4 clear_3 clear_4 VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XRC2
+XRCN clear_1 clear_4 replica_clear VDDP VSS nand2 wn=0.3u wp=0.3u ; drives one register clear
 XREP VDDP clock replica_clear replica_q replica_qb VDDP VSS dff
 * Predecode copy. Its clock input lets the WL clock fall with the clock.
 XRNAND clock replica_q replica_b VDDP VSS nand2
-XRINV replica_b wl_clock VDDP VSS inv wn=0.4u wp=0.6u
+XRINV replica_b wl_clock VDDP VSS inv wn=0.4u wp=0.6u ; drives the WL clock line and XGNAND
 Cwlclock wl_clock VSS 1.7f
-XGNAND wl_clock ce_q enable wlg_b VDDP VSS nand3 wn=1.2u wp=0.8u
+XGNAND wl_clock ce_q enable wlg_b VDDP VSS nand3 wn=1.2u wp=0.8u ; fast fall starts every WL, sized to XNGATE
 XNGATE wlg_near wlg_b VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2 ; 18 gate inputs and a 40 um line
 XPGATE wlg_near wlg_b VDDP VDDP sg13_lv_pmos w=2.4u l=0.13u ng=2 ; as XNGATE
 Cwlg1 wlg_near VSS 3.4f
@@ -68,7 +68,7 @@ Rwlg wlg_near WLG 80
 Cwlg2 WLG VSS 3.4f
 
 * WRITE ENABLE
-XWNAND WLG we_q wen_b VDDP VSS nand2 wn=0.6u wp=0.6u
+XWNAND WLG we_q wen_b VDDP VSS nand2 wn=0.6u wp=0.6u ; drives XNWEN and XPWEN
 XNWEN wen_near wen_b VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=2 ; 32 write-driver gates and a 40 um line
 XPWEN wen_near wen_b VDDP VDDP sg13_lv_pmos w=1.8u l=0.13u ng=2 ; as XNWEN
 Cwen1 wen_near VSS 3.4f
@@ -77,21 +77,21 @@ Cwen2 WEN VSS 3.4f
 
 * PREDECODERS
 XPA0N a1_qb a0_qb pa0_b VDDP VSS nand2
-XPA0I pa0_b pa0 VDDP VSS inv wn=0.4u wp=0.6u
+XPA0I pa0_b pa0 VDDP VSS inv wn=0.4u wp=0.6u ; four NAND3 inputs and a 40 um line
 XPA1N a1_qb a0_q pa1_b VDDP VSS nand2
-XPA1I pa1_b pa1 VDDP VSS inv wn=0.4u wp=0.6u
+XPA1I pa1_b pa1 VDDP VSS inv wn=0.4u wp=0.6u ; as XPA0I
 XPA2N a1_q a0_qb pa2_b VDDP VSS nand2
-XPA2I pa2_b pa2 VDDP VSS inv wn=0.4u wp=0.6u
+XPA2I pa2_b pa2 VDDP VSS inv wn=0.4u wp=0.6u ; as XPA0I
 XPA3N a1_q a0_q pa3_b VDDP VSS nand2
-XPA3I pa3_b pa3 VDDP VSS inv wn=0.4u wp=0.6u
+XPA3I pa3_b pa3 VDDP VSS inv wn=0.4u wp=0.6u ; as XPA0I
 XPB0N a3_qb a2_qb pb0_b VDDP VSS nand2
-XPB0I pb0_b pb0 VDDP VSS inv wn=0.4u wp=0.6u
+XPB0I pb0_b pb0 VDDP VSS inv wn=0.4u wp=0.6u ; as XPA0I
 XPB1N a3_qb a2_q pb1_b VDDP VSS nand2
-XPB1I pb1_b pb1 VDDP VSS inv wn=0.4u wp=0.6u
+XPB1I pb1_b pb1 VDDP VSS inv wn=0.4u wp=0.6u ; as XPA0I
 XPB2N a3_q a2_qb pb2_b VDDP VSS nand2
-XPB2I pb2_b pb2 VDDP VSS inv wn=0.4u wp=0.6u
+XPB2I pb2_b pb2 VDDP VSS inv wn=0.4u wp=0.6u ; as XPA0I
 XPB3N a3_q a2_q pb3_b VDDP VSS nand2
-XPB3I pb3_b pb3 VDDP VSS inv wn=0.4u wp=0.6u
+XPB3I pb3_b pb3 VDDP VSS inv wn=0.4u wp=0.6u ; as XPA0I
 * 40 um predecode lines
 Cpa0 pa0 VSS 6.8f
 Cpa1 pa1 VSS 6.8f
@@ -154,11 +154,11 @@ XDL6 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; as XDL1
 XDL7 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; as XDL1
 XDL8 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; as XDL1
 Cdwl dummy_wl VSS 1.7f
-XDD1 dummy_wl dummy_wl_b VDDP VSS inv wn=0.15u wp=0.2u
-XDD2 dummy_wl_b dummy_late VDDP VSS inv wn=0.15u wp=0.2u
-XHOLD clock dummy_late hold_b VDDP VSS nor2 wn=0.3u wp=0.9u
-XPRE PRE hold_b pre_b_early VDDP VSS nor2 wn=0.3u wp=0.9u
-XPRI pre_b_early pre_b_inverse VDDP VSS inv wn=0.3u wp=0.45u
+XDD1 dummy_wl dummy_wl_b VDDP VSS inv wn=0.15u wp=0.2u ; minimum, timing only
+XDD2 dummy_wl_b dummy_late VDDP VSS inv wn=0.15u wp=0.2u ; as XDD1
+XHOLD clock dummy_late hold_b VDDP VSS nor2 wn=0.3u wp=0.9u ; wide PMOS for the series pair of the NOR
+XPRE PRE hold_b pre_b_early VDDP VSS nor2 wn=0.3u wp=0.9u ; as XHOLD
+XPRI pre_b_early pre_b_inverse VDDP VSS inv wn=0.3u wp=0.45u ; drives XNPRE and XPPRE
 XNPRE pre_near pre_b_inverse VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=2 ; 48 precharge gates and a 40 um line
 XPPRE pre_near pre_b_inverse VDDP VDDP sg13_lv_pmos w=1.8u l=0.13u ng=2 ; as XNPRE
 Cpre1 pre_near VSS 3.4f

@@ -52,7 +52,7 @@ XPD2 delay delay_b VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u ; drives the SAE gate
 
 * SAE GATE AND DRIVER
 * WLG and WEQB enter the gate directly, so SAE falls two stages after WLG.
-XGATE WLG WEQB delay sae_b VDDP VSS nand3 wn=1.2u wp=0.6u
+XGATE WLG WEQB delay sae_b VDDP VSS nand3 wn=1.2u wp=0.6u ; drives the SAE driver gates, 5 um
 XNSAE sae_near sae_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; 21 um of SA gates (16 feet and their reset devices) and a 40 um line
 XPSAE sae_near sae_b VDDP VDDP sg13_lv_pmos w=3u l=0.13u ng=3 ; as XNSAE
 Csae1 sae_near VSS 3.4f

@@ -4,8 +4,8 @@
 .subckt write_driver BL BLB D CKR WEN VDDP VSS
 
 * DATA REGISTER
-XD1 D data_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u
-XD2 data_n data_late VDDP VSS inv wn=0.3u wp=0.45u
+XD1 D data_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; long and weak: D arrives after CKR at every corner, as the decoder inputs
+XD2 data_n data_late VDDP VSS inv wn=0.3u wp=0.45u ; restores the slow edge of XD1
 XREG data_late CKR VDDP data_q data_qb VDDP VSS dff
 
 * PULL-DOWN STACKS
