@@ -1,6 +1,6 @@
 * SLEEP CONTROLLER FOR BENCHES
 * The controller's RTL runs in Icarus through d_cosim. Build the vvp files
-* with make rtl before a run. An ngspice process can run one Icarus
+* with make cosim before a run. An ngspice process can run one Icarus
 * simulation, once, so a deck holds one of these and one tran, with no
 * op or second analysis before it.
 
@@ -14,7 +14,7 @@ xpre PRE pre_a VDDC VSS sg13g2_buf_2
 xwl_en WL_EN wl_en_a VDDC VSS sg13g2_buf_2
 
 .model ctrl_rtl d_cosim simulation="ivlng" delay=10p
-+ sim_args=["$ROOT/build/rtl/damrow_ctrl_cosim.vvp"]
++ sim_args=["$ROOT/build/cosim/damrow_ctrl_cosim.vvp"]
 .model ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=100p t_fall=100p input_load=1f
@@ -33,7 +33,7 @@ xpre PRE pre_a VDDC VSS sg13g2_buf_2
 xwl_en WL_EN wl_en_a VDDC VSS sg13g2_buf_2
 
 .model ctrl_rtl d_cosim simulation="ivlng" delay=10p
-+ sim_args=["$ROOT/build/rtl/damrow_ctrl_cosim_asleep.vvp"]
++ sim_args=["$ROOT/build/cosim/damrow_ctrl_cosim_asleep.vvp"]
 .model ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=100p t_fall=100p input_load=1f
