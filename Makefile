@@ -10,12 +10,12 @@ SA_POPULATION := 16
 SA_GENERATIONS := 10
 WORKERS ?= 6
 
-MACRO_BENCHES := $(addprefix benches/,$(addsuffix .sp,function read split sleep wake supply))
+MACRO_BENCHES := $(addprefix benches/,$(addsuffix .sp,function read sleep wake supply))
 GENERATED := cells/array.sp benches/ioff.sp benches/hold_array.inc benches/macro_state.inc $(MACRO_BENCHES)
 
-.PHONY: all netlists rtl test sizing plots function signoff clean
+.PHONY: all netlists cosim test sizing plots function signoff crossings layout clean
 
-all: netlists rtl
+all: netlists cosim layout
 
 # NETLISTS
 netlists: $(GENERATED)
@@ -33,12 +33,25 @@ $(MACRO_BENCHES) &: benches/macro.tcl
 	tclsh $<
 
 # CONTROLLER FOR D_COSIM
-# ngspice 45 runs only vvp files of Icarus 13, the iverilog first on the PATH.
-rtl: build/rtl/damrow_ctrl_cosim.vvp build/rtl/damrow_ctrl_cosim_asleep.vvp
+# The bench wrappers around rtl/damrow_ctrl.sv. ngspice 45 runs only vvp files of Icarus 13, the
+# iverilog first on the PATH.
+cosim: build/cosim/damrow_ctrl_cosim.vvp build/cosim/damrow_ctrl_cosim_asleep.vvp
 
-build/rtl/%.vvp: rtl/%.sv rtl/damrow_ctrl.sv
-	mkdir -p build/rtl
+build/cosim/%.vvp: benches/%.sv rtl/damrow_ctrl.sv
+	mkdir -p build/cosim
 	iverilog -g2012 -Wall -Wno-timescale -s $* -o $@ $^
+
+# LAYOUT
+# Magic draws the column; the GDS stays in build/ and is never committed.
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/column.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	    || { cat build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "layout: Magic wrote no $@"; cat build/layout/magic.log; exit 1; }
 
 # TESTS
 test:
@@ -57,6 +70,26 @@ sizing:
 # Reruns the read and hold butterflies at fs_hot when build/plots holds none
 plots:
 	tclsh doc/plots.tcl
+
+# CROSSINGS
+# Each block's shortest bench once, nominal, where the supply and temperature ranges cross
+# beyond the five corners. Outside CI; doc/crossings.rst records the figures.
+CROSSING_BENCHES := butterfly write_trip hold offset read wake
+CROSSING_fast_hot_low := --corner ff_hot --at vdd=1.08
+CROSSING_slow_hot_low := --corner ss_cold --at temp=85
+CROSSING_fast_cold_high := --corner ff_hot --at temp=-40
+CROSSING_slow_cold := --corner ss_cold
+CROSSINGS := fast_hot_low slow_hot_low fast_cold_high slow_cold
+CROSSING_LOGS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b).$(c).log))
+
+crossings: $(CROSSING_LOGS)
+	@grep -h "^[a-z_]* [a-z_]*[ a-z0-9.=-]*: [a-z_]*=" $(CROSSING_LOGS) /dev/null | sort
+
+build/crossings/%.log: | all
+	@mkdir -p build/crossings
+	signoff sim signoff/damrow.toml $(word 1,$(subst ., ,$*)) \
+	    $(CROSSING_$(word 2,$(subst ., ,$*))) --samples 0 --out build/crossings/$* > $@.part 2>&1
+	mv $@.part $@
 
 # MAIN JOB
 function: all

@@ -29,10 +29,10 @@ let retention_mv = 1000 * retention
 set top = "$&retention"
 echo "retention voltage $&retention_mv mV"
 alter vsweep dc = 0
-dc vsweep 0 $top 1m
+dc vsweep 0 $top 2m
 alter rq 1g
 alter rqb 1m
-dc vsweep 0 $top 1m
+dc vsweep 0 $top 2m
 wrdata hold.dat dc1.v(xcell.q) dc1.v(xcell.qb) dc2.v(xcell.qb) dc2.v(xcell.q)
 .endc
 .end

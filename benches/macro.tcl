@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Types out the whole-macro benches (function, read, split, sleep, wake and supply). Each holds
+# Types out the whole-macro benches (function, read, sleep, wake and supply). Each holds
 # the macro with the controller in d_cosim, the microcontroller's kit flops and buffers on their
 # own supply, Q loads, and a program of accesses and sleep requests by clock edge.
 
@@ -87,12 +87,20 @@ proc deck {name title start accesses last sleep_high tmax measures} {
             "xcontrol clk rst_n sleep_req sleep pre wl_en vddc 0 ctrl_cosim"
     }
 
-    lappend d "" "* MACRO" ".include \$ROOT/cells/damrow.sp"
+    # The periphery stays schematic, so the deck brings it along. The column is the one block
+    # that a configuration supplies, drawn and extracted where it has a layout.
+    lappend d "" "* MACRO"
+    foreach block {damrow decoder se_delay sleep_header data_register inv nand2 nand3 nor2 dff} {
+        lappend d ".include \$ROOT/cells/$block.sp"
+    }
     set q {}
     set dpins {}
     for {set c 0} {$c < 16} {incr c} { lappend q q$c; lappend dpins d$c }
     lappend d "xmacro clk ce we a0 a1 a2 a3 $dpins $q sleep pre wl_en vdd 0 damrow"
-    lappend d "* Stored pattern: word r holds 5555 when r is even, AAAA when odd" \
+    lappend d "* Stored pattern: word r holds 5555 when r is even, AAAA when odd. column_view picks the" \
+        "* cells' node names: 1 for the extracted column that every configuration simulates, 0 for a" \
+        "* run with --schematic, which passes --at column_view=0." \
+        ".param column_view=1" ".param extracted_names={column_view}" \
         ".include \$ROOT/benches/macro_state.inc"
 
     lappend d "" "* Q LOADS" "* 30 um of wire at 0.17 fF/um and one kit cell input each"
@@ -107,7 +115,8 @@ proc deck {name title start accesses last sleep_high tmax measures} {
             if {$vector ni $saved} { lappend saved $vector }
         }
     }
-    set stop [ns [expr {[rise [expr {$last + 1}]]}]]
+    # The run ends with the high phase of the last cycle, after the last measure.
+    set stop [ns [expr {[rise $last] + $::period / 2}]]
     if {$start eq "asleep"} {
         lappend d "" "* The cold sleep state has no DC solution without a shunt: its conductances fall below what" \
             "* the solver resolves. 1 Tohm on every node lowers VDDA there (the pessimistic side for" \
@@ -186,18 +195,15 @@ deck function "whole macro: write, read, sleep, wake and read back" asleep $acce
 # Read: every Q bit toggles in each measured cycle.
 set accesses {{1 read 1} {2 read 2} {3 read 1} {4 read 14} {5 read 15}}
 set measures [access_times access_ns {3 4 5 6}]
-lappend measures "meas tran supply_low min v(xmacro.vddp) from=[ns [rise 3]] to=[ns [rise 7]] > meas.log" \
+lappend measures "meas tran supply_low min v(xmacro.vddp) from=[ns [rise 3]] to=[ns [expr {[rise 6] + $period / 2}]] > meas.log" \
     "let droop_mv = 1e3 * (@vdd\[dc\] - supply_low)" \
     "echo \"reads: VDDP droops by \$&droop_mv mV\"" \
     "meas tran clock_edge when v(clk)=\$&half rise=1 from=[ns [expr {[rise 4] - 1}]] > meas.log" \
     "meas tran wordline_edge when v(xmacro.wl1)=\$&half rise=1 from=[ns [expr {[rise 4] - 1}]] > meas.log" \
     "let wordline_ns = 1e9 * (wordline_edge - clock_edge)" \
     "echo \"reads: WL1 rises \$&wordline_ns ns after CLK\""
-deck read "whole macro: read access from the clock pin to the last Q bit" reset $accesses 6 \
-    {} 0.1n $measures
-
-# Split: bitline split of every column at the midpoint of SAE's rise in one read of each value.
-set measures {}
+# Bitline split of every column at the midpoint of SAE's rise, in the first two reads (of
+# word 1 then word 2, so each column splits once each way)
 lappend measures "let split_mv = 1e4"
 foreach n {2 3} {
     lappend measures "meas tran enable when v(xmacro.sae)=\$&half rise=1 from=[ns [rise $n]] > meas.log"
@@ -209,7 +215,7 @@ foreach n {2 3} {
     }
 }
 lappend measures "echo \"split_mv = \$&split_mv\""
-deck split "whole macro: bitline split at the sense enable" reset {{1 read 1} {2 read 2}} 3 \
+deck read "whole macro: read access from the clock pin to the last Q bit" reset $accesses 6 \
     {} 0.1n $measures
 
 # Sleep: leakage of the settled sleep state with CLK low, then wake and read every word back.

@@ -1,7 +1,8 @@
 * One bit of every word: 16 bitcells on a bitline pair with its precharge, write driver and
-* sense amplifier. This is the core that is drawn.
+* sense amplifier. This is the core that is drawn, so its wires come from the
+* extraction of layout/column.tcl.
 .subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN SAE D CKR Q SLP VDDA VDDP VSS
++ PRE_B WEN SAE DQ DQB Q SLP VDDA VDDP VSS
 
 * CELLS
 xcell0 BL BLB WL0 VDDA VSS bitcell
@@ -23,11 +24,7 @@ xcell15 BL BLB WL15 VDDA VSS bitcell
 
 * PERIPHERY
 xprecharge BL BLB PRE_B VDDP precharge
-xwrite BL BLB D CKR WEN VDDP VSS write_driver
+xwrite BL BLB DQ DQB WEN VSS write_driver
 xsense BL BLB SAE Q SLP VDDP VSS sense_amp
 
-* BITLINE WIRES
-* 16 cells of 2.0 um and 8 um of periphery at 0.17 fF/um; its 80 ohm is left out
-cbl BL VSS 6.8f
-cblb BLB VSS 6.8f
 .ends
