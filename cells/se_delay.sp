@@ -1,5 +1,7 @@
 * The read gate and WL driver copy launch a dummy wordline with the real
-* line's wire and cell gate load, so SAE starts from the WL edge itself.
+* line's wire and cell gate load, so SAE starts from the WL edge itself. The
+* real line also crosses the 16 drawn columns, whose extraction puts 2.4 fF of
+* wire on each WL in every column: the dummy carries the same.
 * The chain and the SAE gate switch SAE on through NMOS pull-downs, so the delay
 * stretches at slow NMOS as the cell current falls.
 .subckt se_delay WLG WEQB SAE VDDP VSS
@@ -11,6 +13,7 @@ XPDRV dummy_near read_b VDDP VDDP sg13_lv_pmos w=1.6u l=0.13u ng=2 ; copy of the
 Cnear dummy_near VSS 3.4f
 Rline dummy_near dummy_wl 80
 Cfar dummy_wl VSS 3.4f
+Ccolumns dummy_wl VSS 39f ; 16 columns x 2.4 fF, the WL wire of the extracted column
 XL1 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; cell access device, as in bitcell
 XL2 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; as XL1
 XL3 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; as XL1
