@@ -13,7 +13,7 @@ WORKERS ?= 6
 MACRO_BENCHES := $(addprefix benches/,$(addsuffix .sp,function read sleep wake supply))
 GENERATED := cells/array.sp benches/ioff.sp benches/hold_array.inc benches/macro_state.inc $(MACRO_BENCHES)
 
-.PHONY: all netlists cosim test sizing plots function signoff crossings layout clean
+.PHONY: all netlists cosim test sizing plots function signoff runtimes crossings layout clean
 
 all: netlists cosim layout
 
@@ -67,9 +67,12 @@ sizing:
 	echo "make sizing took $$(( $$(date +%s) - start )) s"
 
 # DATASHEET PLOTS
-# Reruns the read and hold butterflies at fs_hot when build/plots holds none
-plots:
+# Reruns the read and hold butterflies at fs_hot when build/plots holds none. The picture of the
+# drawn column comes from KLayout's Python module, which the interpreter in PYTHON_EXE holds.
+PYTHON_EXE ?= python3
+plots: layout
 	tclsh doc/plots.tcl
+	$(PYTHON_EXE) doc/plots/column.py
 
 # CROSSINGS
 # Each block's shortest bench once, nominal, where the supply and temperature ranges cross
@@ -97,6 +100,11 @@ function: all
 
 signoff: all
 	signoff run signoff/damrow.toml
+	signoff run signoff/column.toml
+
+# CPU time of each bench and corner of the last sign-off runs
+runtimes:
+	doc/runtimes.sh
 
 clean:
 	rm -rf build
