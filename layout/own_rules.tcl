@@ -1,18 +1,38 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh layout/own_rules.tcl LAYOUT.gds TOPCELL
-# Prints the violations of LU.b and of the wide-metal spacing rules as figures.
+# Usage: tclsh layout/own_rules.tcl LAYOUT.gds TOPCELL [NETLIST]
+# Prints the violations of LU.b and of the wide-metal spacing rules as figures. As a bench, it is
+# given the netlist that signoff extracted from the same layout, and stops unless that netlist
+# holds TOPCELL, so that the figures belong to the circuit that is signed off.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl gds.tcl]
 source [file join $root tcl rules.tcl]
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh layout/own_rules.tcl LAYOUT.gds TOPCELL"
+if {[llength $argv] < 2 || [llength $argv] > 3} {
+    puts stderr "usage: tclsh layout/own_rules.tcl LAYOUT.gds TOPCELL \[NETLIST\]"
     exit 2
 }
-lassign $argv path top
+lassign $argv path top netlist
 
 if {[catch {
+    # EXTRACTED NETLIST
+    if {$netlist ne ""} {
+        set channel [open $netlist r]
+        set text [read $channel]
+        close $channel
+        set devices 0
+        set inside 0
+        foreach line [split $text \n] {
+            set words [split [string trim $line]]
+            set first [string tolower [lindex $words 0]]
+            if {$first eq ".subckt" && [lindex $words 1] eq $top} { set inside 1; continue }
+            if {$first eq ".ends"} { set inside 0 }
+            if {$inside && [string match x* $first]} { incr devices }
+        }
+        if {$devices == 0} { error "$netlist holds no subcircuit $top with devices" }
+        puts "netlist: $top extracted with $devices devices"
+    }
+
     set library [gds::read $path]
 
     # LATCH-UP

@@ -172,4 +172,15 @@ test own_rules_script {
     check {[catch {exec tclsh layout/own_rules.tcl $dir/no_such.gds top 2>@1} message]} \
         "a missing layout gave no error"
     check {[string match "*no such file*" $message]} "missing layout: $message"
+    # the netlist that signoff hands the bench must hold the layout's top cell
+    set channel [open $dir/top.spice w]
+    puts $channel ".subckt top A VSS\nX0 A A VSS VSS sg13_lv_nmos w=0.15u l=0.13u\n.ends"
+    close $channel
+    set output [exec tclsh layout/own_rules.tcl $dir/script.gds top $dir/top.spice]
+    check {[regexp -line {^netlist: top extracted with 1 devices$} $output]} "netlist line:\n$output"
+    set channel [open $dir/other.spice w]
+    puts $channel ".subckt other A VSS\nX0 A A VSS VSS sg13_lv_nmos w=0.15u l=0.13u\n.ends"
+    close $channel
+    check {[catch {exec tclsh layout/own_rules.tcl $dir/script.gds top $dir/other.spice 2>@1} message]} \
+        "a netlist without the top cell gave no error"
 }
