@@ -6,8 +6,11 @@ devices of IHP SG13G2. It is a synchronous macro with one access a cycle, starte
 edge of CLK. In sleep the periphery is powered down and the array is held at a clamped retention
 voltage. A small controller (``rtl/damrow_ctrl.sv``) outside the macro sequences sleep and wake.
 
-The figures in this sheet are from the schematic, with junction areas and estimated wire loads.
-The column is not drawn yet, so no figure is extracted.
+The core is drawn: 16 columns, each of 16 bitcells, precharge and equalize, the write driver's
+stacks and the sense amplifier, drawn in Magic. Figures of the whole macro are taken with the
+columns extracted from that drawing (capacitance only) and the periphery as schematic with
+estimated wire loads; figures of the bitcell, sense amplifier and clamp alone are from the
+schematic. The table marks which.
 
 Pins
 ----
@@ -60,29 +63,48 @@ at once, following the row of edge k.
 Characteristics
 ---------------
 
-All figures are from the schematic, at the corners of the specification: tt (1.2 V, 27 C),
-ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V,
-85 C). Margins are mean minus three sigma of 30 mismatch samples. Each figure comes from
-``signoff sim signoff/damrow.toml BENCH --corner CORNER`` with the bench named, and is the worst
-of the corners run.
+Corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C),
+sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 85 C). Margins are mean minus three sigma of 30
+mismatch samples. Every figure comes from ``signoff run signoff/damrow.toml`` (read access also
+from ``signoff run signoff/column.toml``), the bench named, and is the worst of the corners that
+its row runs.
 
-======================================== ============ ============== ========= ============
-Parameter                                Limit        Value          Corner    Bench
-======================================== ============ ============== ========= ============
-Read access, clock edge to valid Q       5 ns max     2.28 ns        ss_cold   read
-Read noise margin                        100 mV min   119.9 mV       ff_hot    butterfly
-Write margin (bitline write trip)        200 mV min   247.5 mV       ss_cold   write_trip
-Hold margin at the retention voltage     50 mV min    112.5 mV       fs_hot    hold
-Sleep leakage                            300 nA max   206.5 nA       ff_hot    sleep
-Retention voltage in sleep (VDDA)                     691 mV         ff_hot    sleep
-Wake-up to first valid read              30 ns max    22.3 ns        ss_cold   wake
-Supply current, 50 MHz, reads and writes 80 uA max    58.3 uA        tt        supply
-Sense amplifier offset sigma             45 mV max    41.4 mV        ff_hot    offset
-Bitline split at SAE                     270 mV min   667.8 mV       sf_cold   split
-Function, write, sleep, wake, read back  0 errors     0              all five  function
-======================================== ============ ============== ========= ============
+======================================== ============ ============== ========= ========== =========
+Parameter                                Limit        Value          Corner    Bench      View
+======================================== ============ ============== ========= ========== =========
+Read access, clock edge to valid Q       5 ns max     2.69 ns        ss_cold   read       extracted
+Read noise margin                        100 mV min   119.9 mV       ff_hot    butterfly  schematic
+Write margin (bitline write trip)        200 mV min   247.5 mV       ss_cold   write_trip schematic
+Hold margin at the retention voltage     50 mV min    112.3 mV       fs_hot    hold       schematic
+Sleep leakage                            300 nA max   206.2 nA       ff_hot    sleep      extracted
+Retention voltage in sleep (VDDA)                     691 mV         ff_hot    sleep      extracted
+Wake-up to first valid read              30 ns max    22.7 ns        ss_cold   wake       extracted
+Supply current, 50 MHz, reads and writes 80 uA max    71.0 uA        tt        supply     extracted
+Sense amplifier offset sigma             45 mV max    41.4 mV        ff_hot    offset     schematic
+Bitline split at SAE                     270 mV min   607.8 mV       sf_cold   read       extracted
+Function, write, sleep, wake, read back  0 errors     0              all five  function   extracted
+======================================== ============ ============== ========= ========== =========
 
 The stretch figures are 3.5 ns of access, which is met, and 120 nA of sleep leakage, which is not.
+
+Area
+----
+
+=========== ============================ ========
+Block       Size                         Area
+=========== ============================ ========
+column      3.60 um x 49.28 um           177.4 um2
+bitcell     3.60 um x 1.63 um            5.87 um2
+=========== ============================ ========
+
+The bitcells are stepped in mirrored pairs that share the bitline and supply contacts. The column's
+area is the figure ``column.area_um2`` of ``signoff run signoff/column.toml``; the bitcell's is its
+pitch in ``layout/column.tcl``. The periphery is not drawn yet.
+
+.. image:: column.png
+
+The drawn column, bitcells on the left, then the precharge and equalize, the write driver and the
+sense amplifier with its latch, Q driver and sleep pull-down.
 
 Plots
 -----

@@ -27,8 +27,8 @@ Ordinary operation
        WL with the real wire and gate load, then the inverters. The offset budget (45 mV, from
        the SA front and the offset bench over the corners) is held by two project rows at every
        corner.
-     - ``offset_sigma`` (offset bench, 30 samples) and ``split_six_sigma`` (split bench), every
-       corner
+     - ``offset_sigma`` (offset bench, 30 samples) and ``split_six_sigma`` (read bench, on the
+       extracted column), every corner
    * - O2
      - Latches that open at the falling edge let new data onto the bitlines of the word still
        being written.
@@ -148,3 +148,63 @@ Budgets
      - The search uses seeds 1001 and 2001 up with a guard band of 0.9 sigma on both margins.
        The chosen cell was then run on sign-off's own samples before it was typed in.
      - ``read_noise_margin``, ``write_margin`` and ``hold_margin`` rows
+
+Review of the first landing
+---------------------------
+
+A whole-macro read at ss_cold was read as waveforms and ``make function`` was run on a clean clone.
+These are the cases that review raised, with what covers each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L-R1
+     - CI took 1990 s against its 30-minute aim, and ``make function`` alone 23 min at tt; sixteen
+       extracted columns would make every whole-macro bench slower.
+     - high
+     - Where the steps went was measured first (``rusage all`` on the function bench, extracted
+       column, gear, tmax 0.2 ns): at tt 14438 time points, 10731 accepted and 3705 rejected, and
+       49424 Newton iterations, with 1329 of the 1453 s in device evaluation; ss_cold ended last
+       (1485 s). 80 % of the accepted points lie in the two nanoseconds after each clock edge, and
+       the other 20 % sit at the 0.2 ns ceiling in quiet phases that no measure reads. The cuts:
+       the split bench folded into the read bench, which already ran those cycles (five runs
+       fewer); each deck stops after the high phase of its last cycle; trapezoidal integration
+       with the ceiling at 1 ns (27 to 44 % less time per bench; the function bench with a little
+       damping, Design failures); the hold bench's DC sweeps at 4 mV and the KLU solver. No case of
+       any pattern was dropped and reltol stays at 1e-4. Before and after, at one corner each:
+       read at tt 1.3815 and 1.3815 ns, split 821.53 and 821.78 mV (split folded into read, the
+       schematic column with its ideal loads); read at tt 1.4964 and 1.4958 ns, split 406.19 and
+       404.07 mV; function at tt 0 and 0 errors, VDDA 699.225 and 699.225 mV; sleep at ff_hot
+       206.186 and 206.186 nA; wake at ss_cold 22.476 and 22.472 ns; supply at tt 70.51 and
+       70.98 uA (trapezoidal and 1 ns); hold margin at fs_hot 112.47 mV at 1 mV steps and
+       112.34 mV at 4 mV. ``.ci/run`` runs the two configurations side by side.
+     - ``.ci/run`` prints its own time; the README records it with the CPU time of each bench
+   * - L-R2
+     - ``rtl/`` held two d_cosim wrappers whose initial blocks force the controller's state, one
+       of them into sleep: bench harness, not product RTL.
+     - medium
+     - The wrappers are ``benches/damrow_ctrl_cosim.sv`` and ``benches/damrow_ctrl_cosim_asleep.sv``;
+       ``rtl/`` holds the controller alone.
+     - ``make cosim`` builds them from ``benches/``; every whole-macro bench runs them
+   * - L-R3
+     - The column's bitline wire loads were ideal capacitors, which LVS refuses and extraction
+       replaces.
+     - high
+     - ``cells/column.sp`` holds no capacitor; the bitline load comes from the extraction of the
+       drawn column (9.4 fF on BL, of which 3.4 fF to ground).
+     - LVS of ``signoff/column.toml``; every whole-macro bench on the extracted column
+   * - L-R4
+     - The data register of each column sat inside the write driver, so the drawn column would
+       have held 34 devices that belong beside it.
+     - medium
+     - ``cells/data_register.sp`` holds the two delay inverters and the flop, unchanged, as a
+       schematic block beside each column. Read access at tt went from 1.3816 to 1.3815 ns and the
+       split stayed 821.53 mV (read and split benches at tt, schematic column with its ideal
+       bitline loads, before and after the move).
+     - LVS of the column; function bench (writes through the register)

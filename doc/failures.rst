@@ -79,3 +79,85 @@ collapsed periphery and the retained cells fall below what the solver resolves. 
 that start asleep now carry a shunt of 1 Tohm on every node (rshunt). At ss_cold it holds VDDA at
 0.44 V in place of the 0.56 V that the hold bench finds with no shunt, which is the pessimistic
 side for both the wake time and retention (function bench and hold bench at ss_cold).
+
+Tap layers that this Magic turns into other devices
+---------------------------------------------------
+
+The first ties of the column were painted with the kit's ntap and ptap types. In the Magic of this
+machine those types carry nBuLay and SUBCUT, so the extraction saw buried-layer and isolated
+substrate regions where a plain well or substrate tie was meant, and LVS could not match the
+bulk nets. Every tie is now N+ (nsd with nsc) inside an NWell or P+ (psd with psc) outside one,
+which extracts as the well or substrate connection itself (``signoff run signoff/column.toml``,
+LVS).
+
+Array and periphery NWells too close
+------------------------------------
+
+The bitcells' NWell is on VDDA and the precharge's on VDDP. Drawn edge to edge, DRC reported
+NW.b1: NWells on different nets need 1.8 um between them. A spacer of 1.8 um, with no devices,
+now sits between the array and the precharge (the gap at the array's end in ``doc/column.png``).
+
+Generated devices broke the Metal2 and Via1 rules
+-------------------------------------------------
+
+The kit's Magic device generator (``magic::gencell``) draws contacts with Via1 and Metal2 pads by
+default. On the near-minimum bitcell and reset devices those pads broke Metal2 spacing and Via1
+enclosure against the column's own Metal2 bitlines. Every device of the column is now painted by
+the script, with only the contacts that its wiring needs.
+
+A tie that crossed the cell edge
+--------------------------------
+
+The first bitcell drew its substrate tie across the supply edge that it shares with its mirror.
+The tie's P+ implant is bloated past the diffusion, and in the mirrored neighbour it reached over
+the N+ source of the pull-down (DRC on the pSD rules). Each cell now draws only its own half of the
+tie, and the two halves meet at the edge. A lone bitcell therefore has half a tie, and is never
+extracted on its own: the column is the smallest drawn unit.
+
+A stale cell file read in place of the drawn one
+------------------------------------------------
+
+When ``layout/column.tcl`` was run a second time in the same folder, Magic read the ``bitcell.mag``
+that the first run had left and reported "Failure to read entire subtree", so the array held an
+old cell. The script now deletes every ``.mag`` in its folder before it draws and creates each cell
+in memory, and ``make layout`` writes only ``build/layout/column.gds``.
+
+Two sets of initial conditions voided every whole-macro run
+-----------------------------------------------------------
+
+With the column extracted, the cells' storage nodes are named ``xcell0_q`` in place of
+``xcell0.q``. The first fix listed both sets in one ``.ic`` line, and ngspice warned of an initial
+condition on a node that does not exist for every name of the other set. signoff fails a run on
+that warning, so every whole-macro bench failed. ``benches/state.tcl`` now writes the two sets
+under ``.if``/``.else`` on the parameter ``extracted_names``, which the decks set from
+``column_view``: 1 for the extracted column, and 0 in a run with ``--schematic``, which passes
+``--at column_view=0``.
+
+The dummy wordline did not track the drawn wordline
+---------------------------------------------------
+
+With the column first extracted, the split at SAE fell from the schematic's 822 mV at tt (with
+the ideal bitline loads) to 406 mV, and to 321 mV at ss_cold and 339 mV at sf_cold, near the
+270 mV that six offset budgets need (read bench on the extracted column, ``signoff sim
+signoff/column.toml read --corner C``). The waveforms at tt showed why: the extraction puts 2.4 fF
+of wire on each wordline in every column, 39 fF over the 16, and WL1 took 0.24 ns to rise where
+the schematic's took 0.04 ns, while the dummy wordline of the sense-enable delay still carried
+only the decoder's estimate and fired SAE as early as before. The dummy now carries the same 39 fF
+(``cells/se_delay.sp``). The split came back to 657 mV at ss_cold and 609 mV at sf_cold, and the
+access at ss_cold went from 2.48 to 2.68 ns, inside both the limit and the stretch (same bench).
+The extraction also showed that the schematic column had no junction area on its bitcell
+devices, so its bitlines without the ideal loads are lighter than any drawn one.
+
+Trapezoidal steps collapsed in the function bench at ff_hot
+-----------------------------------------------------------
+
+To bring CI under 30 minutes the whole-macro benches moved from gear to trapezoidal integration,
+with the step ceiling at 1 ns. Function at tt, read at tt, sleep at ff_hot, wake at ss_cold and
+supply at tt gave the same figures within 0.7 %, but the function bench at ff_hot stopped at
+70 ns, the first access after the wake, with "timestep too small" (``signoff run
+signoff/damrow.toml``). Gear with a 1 ns ceiling, and trapezoidal with a 0.2 ns ceiling, both
+passed that point, so the undamped trapezoidal rule rang on a step that it could not shorten
+enough. The function bench now runs with ``xmu=0.45``, a small share of backward Euler, and reads
+0 errors at all five corners with VDDA at tt at 699.2 mV as under gear (the same deck run by hand
+at each corner). The function bench also printed ``errors = 0`` after its measures had failed;
+signoff voids such a run on the ngspice error, which is what caught it.

@@ -18,14 +18,19 @@ view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.load_layout(layout_path)
+# Turned a quarter so that the column lies along the page, bitcells on the left
+layout = db.Layout()
+layout.read(layout_path)
+top = layout.top_cell()
+top.flatten(True)
+top.transform(db.Trans(db.Trans.R90))
+view.show_layout(layout, False)
 view.load_layer_props(properties)
 view.max_hier()
 
-top = view.cellview(0).layout().top_cell()
 box = top.dbbox()
 view.zoom_box(box.enlarged(0.5, 0.5))
-scale = 16                                                # pixels per um
+scale = 24                                                # pixels per um
 width = int((box.width() + 1) * scale)
 height = int((box.height() + 1) * scale)
 view.save_image(picture_path, width, height)
