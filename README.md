@@ -8,8 +8,11 @@ within two cycles of its 50 MHz clock. The bitcell and the sense amplifier were 
 hierarchical multi-objective search with NSGA-II, written in Tcl.
 
 Every block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the
-device. Nothing is drawn yet: every figure below is from the schematic, with junction areas and
-estimated wire loads.
+device. The column (16 bitcells, precharge and equalize, the write driver's stacks and the sense
+amplifier with its latch, Q driver and sleep pull-down) is drawn in Magic by `layout/column.tcl`,
+and every whole-macro bench simulates the 16 columns extracted from that drawing, with the
+periphery (decoder, sense-enable delay, sleep header, data registers) as schematic with estimated
+wire loads.
 
 ## Block diagram
 
@@ -37,47 +40,77 @@ estimated wire loads.
 | bitcell | `cells/bitcell.sp` |
 | array, 16 x 16 (typed out by `cells/array.tcl`) | `cells/array.sp` |
 | precharge and equalize | `cells/precharge.sp` |
-| write driver and data register | `cells/write_driver.sp` |
+| write driver (the two NMOS stacks) | `cells/write_driver.sp` |
+| data register of a column (delay inverters and flop), schematic beside the column | `cells/data_register.sp` |
 | sense amplifier, SR latch, Q driver, sleep pull-down | `cells/sense_amp.sp` |
-| column (the core to be drawn) | `cells/column.sp` |
+| column, the drawn core | `cells/column.sp`, drawn by `layout/column.tcl` |
 | decoder, clock buffer, input registers, WL drivers and clamps | `cells/decoder.sp` |
 | sense-enable delay | `cells/se_delay.sp` |
 | sleep header, decap and retention clamp | `cells/sleep_header.sp` |
 | gates (inv, nand2, nand3, nor2, dff) | `cells/*.sp` |
 | top level | `cells/damrow.sp` |
 | controller (sleep, wake, precharge and WL enable) | `rtl/damrow_ctrl.sv` |
+| the controller's d_cosim wrappers for the benches, one forcing it asleep | `benches/damrow_ctrl_cosim*.sv` |
 
 ## Results
 
-Every figure is from the schematic, with junction areas and estimated wire loads, and names the
-single bench run that made it (`signoff sim`, on the netlists of this commit). A row over several
-corners gives its worst corner. The whole sign-off (`signoff run`) repeats each of them at every
-corner of its row.
+The figures come from the whole sign-off, `signoff run signoff/damrow.toml` and
+`signoff run signoff/column.toml` (their tables are `build/signoff/NAME/spec/table.md`), on the
+netlists and layout of this commit. The whole-macro benches (function, read, sleep, wake, supply)
+simulate the 16 columns extracted from `layout/column.tcl` (capacitance only) with the periphery as
+schematic with estimated wire loads; signoff's table marks them "on the schematic" because the
+microcontroller's kit flops in the benches have no layout. The bitcell, sense amplifier and sleep
+header benches (butterfly, write_trip, hold, offset) are on the schematic. A row over several
+corners gives its worst corner.
 
-| Row | Limit | Figure | Corner | Run (`signoff sim signoff/damrow.toml ...`) |
+| Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
-| function_typical | 0 bits | 0 bits | tt | `function --corner tt` |
-| function | 0 bits | 0 bits at each of the five corners | all | `function --corner C` for each corner |
-| read_access | at most 5 ns | 2.28 ns (1.38 ns at tt), the column not yet extracted | ss_cold | `read --corner ss_cold` |
-| read_access_stretch | at most 3.5 ns | 2.28 ns | ss_cold | as above |
-| read_noise_margin, mean - 3 sigma | at least 100 mV | 119.9 mV, worst of five corners (127.8 at fs_hot) | ff_hot | `butterfly --corner C --samples 30` |
-| write_margin, mean - 3 sigma | at least 200 mV | 247.5 mV, worst of five corners (253.3 at sf_cold) | ss_cold | `write_trip --corner C --samples 30` |
-| hold_margin, mean - 3 sigma | at least 50 mV | 119.2 mV (236.8 at ff_hot) | ss_cold | `hold --corner C --samples 30` |
-| sleep_leakage | at most 300 nA | 206.5 nA | ff_hot | `sleep --corner ff_hot` |
-| sleep_readback | 0 bits | 0 bits | ff_hot | as above |
-| sleep_leakage_stretch | at most 120 nA | 206.5 nA, not met | ff_hot | as above |
-| wake_up | at most 30 ns | 22.3 ns | ss_cold | `wake --corner ss_cold` |
-| supply_current | at most 80 uA | 58.3 uA | tt | `supply --corner tt` |
+| function_typical | 0 bits | 0 bits | tt | function |
+| function | 0 bits | 0 bits at each of the five corners | all | function |
+| read_access | at most 5 ns | 2.69 ns, extracted column (1.61 ns at tt) | ss_cold | read |
+| read_access_stretch | at most 3.5 ns | 2.69 ns, extracted column | ss_cold | read |
+| read_noise_margin, mean - 3 sigma | at least 100 mV | 119.9 mV, worst of five corners | ff_hot | butterfly, 30 samples |
+| write_margin, mean - 3 sigma | at least 200 mV | 247.5 mV, worst of five corners | ss_cold | write_trip, 30 samples |
+| hold_margin, mean - 3 sigma | at least 50 mV | 119.2 mV (ff_hot and ss_cold) | ss_cold | hold, 30 samples |
+| sleep_leakage | at most 300 nA | 206.2 nA, extracted column | ff_hot | sleep |
+| sleep_readback | 0 bits | 0 bits | ff_hot | sleep |
+| sleep_leakage_stretch | at most 120 nA | 206.2 nA, not met | ff_hot | sleep |
+| wake_up | at most 30 ns | 22.7 ns, extracted column | ss_cold | wake |
+| supply_current | at most 80 uA | 71.0 uA, extracted column | tt | supply |
 | model_access | at most 15 % | not built | | |
 | controller_bench, controller_reset, controller_route and the four slack rows | | not built | | |
-| offset_sigma (project row) | at most 45 mV | 41.4 mV, worst of five corners (tt 37.0) | ff_hot | `offset --corner C --samples 30` |
-| split_six_sigma (project row) | at least 270 mV | 667.8 mV, worst of five corners | sf_cold | `split --corner C` |
-| hold_margin_fs_hot (project row) | at least 50 mV | 112.5 mV | fs_hot | `hold --corner fs_hot --samples 30` |
+| offset_sigma (project row) | at most 45 mV | 41.4 mV, worst of five corners | ff_hot | offset, 30 samples |
+| split_six_sigma (project row) | at least 270 mV | 607.8 mV, extracted column, worst of five corners | sf_cold | read |
+| hold_margin_fs_hot (project row) | at least 50 mV | 112.3 mV | fs_hot | hold, 30 samples |
+| column DRC and LVS (`signoff/column.toml`) | clean | clean | | KLayout deck of the kit, Netgen |
+| latchup_tie_distance and the four wide-metal rows (project rows) | 0 violations | 0 each | | rules (`layout/own_rules.tcl`) |
 
-Only a run whose last line is SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN, and
-every open item, with its reason, stands in `signoff/pending`. The column is not drawn yet, so read
-access is held on the schematic column, and the model, the controller's own benches and its flow
-are still to come.
+Read access at each corner, clock edge to the last Q bit. The schematic column has no bitline
+or wordline wire at all since its ideal loads were taken out, so it reads faster than the drawn
+one. The two extracted figures are the same bench on the same extraction; they differ by up to
+0.4 % because the two configurations hand ngspice the periphery in a different order.
+
+| Corner | Schematic column | Extracted, `signoff/column.toml` | Extracted, `signoff/damrow.toml` |
+|---|---|---|---|
+| tt | 1.496 ns | 1.601 ns | 1.607 ns |
+| ss_cold | 2.491 ns | 2.679 ns | 2.686 ns |
+| ff_hot | 1.031 ns | 1.095 ns | 1.099 ns |
+| sf_cold | 1.917 ns | 2.044 ns | 2.053 ns |
+| fs_hot | 1.928 ns | 2.074 ns | 2.081 ns |
+
+Schematic runs: `signoff sim signoff/damrow.toml read --corner C --schematic --at column_view=0`.
+Extracted runs: the two sign-offs above, each at all five corners.
+
+The drawn column (`doc/column.png`, made by `doc/plots/column.py` from `build/layout/column.gds`)
+is 3.60 um x 49.28 um, 177.4 um2, and the bitcell 3.60 um x 1.63 um, 5.87 um2, stepped in mirrored
+pairs that share the bitline and supply contacts (`signoff run signoff/column.toml`,
+column.area_um2, and `layout/column.tcl`).
+
+![The drawn column, bitcells on the left, then precharge, write driver and sense amplifier](doc/column.png)
+
+Only a run whose last line is SIGNOFF PASS is signed off. Today the verdict of
+`signoff/damrow.toml` is SIGNOFF OPEN, and every open item, with its reason, stands in
+`signoff/pending`: the model, the controller's own benches and its flow are still to come.
 
 ## Sizing
 
@@ -100,14 +133,16 @@ least energy: bitcell row 1 with sense amplifier row 13.
 
 | Figure | Predicted by `sizing/macro.tcl` | Transistors |
 |---|---|---|
-| Access time at ss_cold | 1.49 ns | 2.28 ns (read bench) |
-| Energy per access at tt | 1.30 pJ | 1.40 pJ (58.3 uA x 1.2 V / 50 MHz, supply bench, alternating reads and writes) |
-| Sleep leakage at ff_hot | 267 nA (cells at 0.93 nA with bitlines at ground, plus 30 nA of periphery) | 206.5 nA (sleep bench, bitlines floating) |
+| Access time at ss_cold | 1.49 ns | 2.69 ns (read bench, extracted column) |
+| Energy per access at tt | 1.30 pJ | 1.70 pJ (71.0 uA x 1.2 V / 50 MHz, supply bench, alternating reads and writes, extracted column) |
+| Sleep leakage at ff_hot | 267 nA (cells at 0.93 nA with bitlines at ground, plus 30 nA of periphery) | 206.2 nA (sleep bench, bitlines floating, extracted column) |
 
 The access prediction took 0.80 ns from the clock pin to the wordline, an estimate made before the
-decoder was built. On transistors the wordline rises 1.23 ns after the clock at ss_cold (read bench), and the
-sense enable waits longer than six offset budgets need (the split is 668 mV at sf_cold, where
-270 mV would do), which together make up most of the difference.
+decoder was built. On transistors the wordline rises 1.35 ns after the clock at ss_cold (read
+bench, extracted column, whose wordline carries 2.4 fF of wire in each of the 16 columns), and the
+sense enable, which a dummy wordline with
+the same load times, waits longer than six offset budgets need (the split is 608 mV at sf_cold,
+where 270 mV would do). Together these make up most of the difference.
 
 ## Commands
 
@@ -116,20 +151,30 @@ PDK_ROOT and signoff), two commands do all the set-up:
 
 ```
 make function    # builds the netlists and the controller, then the whole-macro function bench at tt
-make test        # the Tcl tests of the search, butterfly, reader, combination and controller
+make test        # the Tcl tests of the search, butterfly, reader, combination, controller and own rules
 ```
 
-`make signoff` runs the whole sign-off, `make sizing` the searches and `make plots` the datasheet
-plots. signoff is a required tool: the project judges its figures with it and writes no checks of
-its own for what it checks. CI (`.ci/run`) builds everything from source, runs `make test`, then
-`signoff run` on every configuration in `signoff/`. On a clean clone with an empty HOME it took
-1990 s (33 min) on this machine's 8 cores, and its verdict was SIGNOFF OPEN with only the items of
-`signoff/pending` open. Its figures equal those of the table above, each row at its worst corner.
+`make layout` draws the column (Magic, `layout/column.tcl`) into `build/layout/column.gds`,
+`make signoff` runs both sign-offs, `make runtimes` prints the CPU time of each bench and corner
+of the last sign-off, `make crossings` the crossing runs outside CI, `make sizing` the searches and
+`make plots` the datasheet plots and the picture of the column (gnuplot, and KLayout's Python
+module in the interpreter that `PYTHON_EXE` names).
+
+signoff is a required tool: the project judges its figures with it and writes no checks of its
+own for what it checks, and only a run whose last line is SIGNOFF PASS is signed off. Beside it,
+`layout/own_rules.tcl` measures two of the kit's rules (LU.b and the wide-metal spacing) as the
+specification asks, and its figures are rows of `signoff/column.toml`.
+
+CI (`.ci/run`) builds everything from source, runs `make test`, then `signoff run` on
+`signoff/damrow.toml` (every core) and `signoff/column.toml` (two cores) side by side, and prints
+the CPU time of each bench and corner. CI_TIME_TEXT
 
 ## Documents
 
 - `doc/design_review.rst`: the review findings and what covers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
+- `doc/crossings.rst`: the crossing runs beyond the five corners, with each figure and its run.
+- `doc/column.png`: the drawn column.
 - `doc/device_leakage.rst`: off-current of the sg13_lv devices against W and L.
 - `doc/bitcell_front.png`, `doc/sense_amp_front.png`, `doc/butterfly.png`: the fronts and the read
   and hold butterflies at fs_hot.
