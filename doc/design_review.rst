@@ -184,7 +184,9 @@ These are the cases that review raised, with what covers each now.
        206.186 and 206.186 nA; wake at ss_cold 22.476 and 22.472 ns; supply at tt 70.51 and
        70.98 uA (trapezoidal and 1 ns); hold margin at fs_hot 112.47 mV at 1 mV steps and
        112.34 mV at 4 mV. ``.ci/run`` runs the two configurations side by side.
-     - ``.ci/run`` prints its own time; the README records it with the CPU time of each bench
+     - ``.ci/run`` prints its own time and the CPU time of each bench and corner; the README
+       records both. Not met yet: CI took 2196 s on a clean clone, and the miss is listed in
+       ``signoff/pending`` (ci_time)
    * - L-R2
      - ``rtl/`` held two d_cosim wrappers whose initial blocks force the controller's state, one
        of them into sleep: bench harness, not product RTL.

@@ -85,10 +85,12 @@ corners gives its worst corner.
 | column DRC and LVS (`signoff/column.toml`) | clean | clean | | KLayout deck of the kit, Netgen |
 | latchup_tie_distance and the four wide-metal rows (project rows) | 0 violations | 0 each | | rules (`layout/own_rules.tcl`) |
 
-Read access at each corner, clock edge to the last Q bit. The schematic column has no bitline
-or wordline wire at all since its ideal loads were taken out, so it reads faster than the drawn
-one. The two extracted figures are the same bench on the same extraction; they differ by up to
-0.4 % because the two configurations hand ngspice the periphery in a different order.
+Read access at each corner, clock edge to the last Q bit. The schematic column has no wire of
+its own since its ideal bitline loads were taken out, and its bitcells no junction area, so it reads
+faster than the drawn one. The two extracted figures are the same bench on the same extraction and
+differ by up to 0.4 %: the column's subcircuit is the same in both decks, but the periphery reaches
+ngspice from signoff's netlist in one and from the deck's own includes in the other. The cause of
+the difference was not traced further.
 
 | Corner | Schematic column | Extracted, `signoff/column.toml` | Extracted, `signoff/damrow.toml` |
 |---|---|---|---|
@@ -167,7 +169,33 @@ specification asks, and its figures are rows of `signoff/column.toml`.
 
 CI (`.ci/run`) builds everything from source, runs `make test`, then `signoff run` on
 `signoff/damrow.toml` (every core) and `signoff/column.toml` (two cores) side by side, and prints
-the CPU time of each bench and corner. CI_TIME_TEXT
+the CPU time of each bench and corner. On a clean clone of commit e4c5576 with an
+empty HOME, on this machine's 8 cores, it took 2196 s (36.6 min) and was green: `signoff/column.toml`
+gave SIGNOFF PASS and `signoff/damrow.toml` SIGNOFF OPEN, with only the items of `signoff/pending`
+open. That misses the aim of 30 minutes, and the miss stands in `signoff/pending` (ci_time).
+
+The CPU time of that run, from `doc/runtimes.sh` (the wall time of each one-thread ngspice run,
+so slightly more than CPU where runs shared a core):
+
+| Bench | Runs | CPU-min |
+|---|---|---|
+| function, five corners | 5 | 22.2 to 25.1 each, 118.2 in all |
+| read, five corners, in each configuration | 10 | 6.4 to 9.2 each, 77.5 in all |
+| sleep at ff_hot | 1 | 14.7 |
+| supply at tt | 1 | 10.6 |
+| wake at ss_cold | 1 | 3.5 |
+| hold, 30 samples at ff_hot, ss_cold and fs_hot | 90 | 27.8 |
+| offset, butterfly and write_trip, 30 samples at five corners | 450 | 9.6 |
+| in all | | 261.8 (224.4 for the macro, 37.4 for the column) |
+
+261.8 CPU-min on 8 cores cannot end in less than 33 min however the runs are packed, so the aim
+needs about 30 CPU-min less work. Before the changes of the layout issue the same sign-off took
+1990 s with the schematic column; since then the extracted column, five more reads for the
+column's own sign-off and the later, tracking sense enable came in; the trapezoidal steps and
+the 1 ns step ceiling took 27 to 44 % off each whole-macro bench, the split bench was folded into
+the read, and the hold bench got quicker (Design review findings, case L-R1), which was not
+enough. signoff starts runs in the order of the
+specification's rows, so the sleep and supply runs start last and end the run.
 
 ## Documents
 
