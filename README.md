@@ -65,25 +65,25 @@ corners gives its worst corner.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
-| function_typical | 0 bits | 0 bits | tt | function |
-| function | 0 bits | 0 bits at each of the five corners | all | function |
+| function_typical | 0 bits | 0 bits, extracted column | tt | function |
+| function | 0 bits | 0 bits at each of the five corners, extracted column | all | function |
 | read_access | at most 5 ns | 2.69 ns, extracted column (1.61 ns at tt) | ss_cold | read |
 | read_access_stretch | at most 3.5 ns | 2.69 ns, extracted column | ss_cold | read |
-| read_noise_margin, mean - 3 sigma | at least 100 mV | 119.9 mV, worst of five corners | ff_hot | butterfly, 30 samples |
-| write_margin, mean - 3 sigma | at least 200 mV | 247.5 mV, worst of five corners | ss_cold | write_trip, 30 samples |
-| hold_margin, mean - 3 sigma | at least 50 mV | 119.2 mV (ff_hot and ss_cold) | ss_cold | hold, 30 samples |
+| read_noise_margin, mean - 3 sigma | at least 100 mV | 119.9 mV, worst of five corners, schematic | ff_hot | butterfly, 30 samples |
+| write_margin, mean - 3 sigma | at least 200 mV | 247.5 mV, worst of five corners, schematic | ss_cold | write_trip, 30 samples |
+| hold_margin, mean - 3 sigma | at least 50 mV | 119.2 mV (ff_hot and ss_cold), schematic | ss_cold | hold, 30 samples |
 | sleep_leakage | at most 300 nA | 206.2 nA, extracted column | ff_hot | sleep |
-| sleep_readback | 0 bits | 0 bits | ff_hot | sleep |
+| sleep_readback | 0 bits | 0 bits, extracted column | ff_hot | sleep |
 | sleep_leakage_stretch | at most 120 nA | 206.2 nA, not met | ff_hot | sleep |
 | wake_up | at most 30 ns | 22.7 ns, extracted column | ss_cold | wake |
 | supply_current | at most 80 uA | 71.0 uA, extracted column | tt | supply |
 | model_access | at most 15 % | not built | | |
 | controller_bench, controller_reset, controller_route and the four slack rows | | not built | | |
-| offset_sigma (project row) | at most 45 mV | 41.4 mV, worst of five corners | ff_hot | offset, 30 samples |
+| offset_sigma (project row) | at most 45 mV | 41.4 mV, worst of five corners, schematic | ff_hot | offset, 30 samples |
 | split_six_sigma (project row) | at least 270 mV | 607.8 mV, extracted column, worst of five corners | sf_cold | read |
-| hold_margin_fs_hot (project row) | at least 50 mV | 112.3 mV | fs_hot | hold, 30 samples |
-| column DRC and LVS (`signoff/column.toml`) | clean | clean | | KLayout deck of the kit, Netgen |
-| latchup_tie_distance and the four wide-metal rows (project rows) | 0 violations | 0 each | | rules (`layout/own_rules.tcl`) |
+| hold_margin_fs_hot (project row) | at least 50 mV | 112.3 mV, schematic | fs_hot | hold, 30 samples |
+| column DRC and LVS (`signoff/column.toml`) | clean | clean, drawn layout | | KLayout deck of the kit, Netgen |
+| latchup_tie_distance and the four wide-metal rows (project rows) | 0 violations | 0 each, drawn layout | | rules (`layout/own_rules.tcl`) |
 
 Read access at each corner, clock edge to the last Q bit. The schematic column has no wire of
 its own since its ideal bitline loads were taken out, and its bitcells no junction area, so it reads
