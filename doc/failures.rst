@@ -161,3 +161,11 @@ enough. The function bench now runs with ``xmu=0.45``, a small share of backward
 0 errors at all five corners with VDDA at tt at 699.2 mV as under gear (the same deck run by hand
 at each corner). The function bench also printed ``errors = 0`` after its measures had failed;
 signoff voids such a run on the ngspice error, which is what caught it.
+
+The rule bench gave no figures in the column's sign-off
+-------------------------------------------------------
+
+The first ``rules`` bench of ``signoff/column.toml`` read only the GDS, and signoff refused its
+five figures because the command never read ``$SIGNOFF_NETLIST``, so nothing tied them to the
+circuit signed off. ``layout/own_rules.tcl`` now takes that netlist as well and stops unless it
+holds the layout's top cell with its devices (``signoff run signoff/column.toml``, rules rows).
