@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Types out the whole-macro benches (function, read, sleep, wake and supply). Each holds
-# the macro with the controller in d_cosim, the microcontroller's kit flops and buffers on their
+# the macro with the controller in d_cosim, the microcontroller's flops behind kit buffers on their
 # own supply, Q loads, and a program of accesses and sleep requests by clock edge.
 
 set here [file dirname [info script]]
@@ -36,6 +36,7 @@ proc stimulus {accesses last sleep_high} {
         set t [expr {[rise $n] - $::period / 2}]
         foreach signal $signals {
             if {$n == 0} {
+                set ::initial($signal) $new($signal)
                 set level($signal) $new($signal)
                 set pwl($signal) [list 0 $new($signal)]
                 continue
@@ -73,15 +74,38 @@ proc deck {name title start accesses last sleep_high tmax measures} {
         "vclock clock_source 0 pulse(0 {vdd} [ns $::first_edge] [ns $::edge] [ns $::edge] [ns [expr {$::period / 2 - $::edge}]] [ns $::period])" \
         "xclock clk clock_source mcu 0 sg13g2_buf_4"
 
-    lappend d "" "* MICROCONTROLLER FLOPS" "* CE, WE, A and D launched at the bench clock's rising edge"
+    set stimulus [stimulus $accesses $last $sleep_high]
+    lappend d "" "* MICROCONTROLLER FLOPS" \
+        "* CE, WE, A and D are launched at the bench clock's rising edge by event-driven flops, each" \
+        "* behind a kit buffer (sg13g2_buf_1) that drives its pin with the kit's own edge. A kit flop" \
+        "* (sg13g2_dfrbp_1, 34 transistors) at each of the 22 pins took 19% of the time of the function" \
+        "* bench's first 120 ns at tt. The pins now change 0.16 ns after the clock pin at tt, 0.19 to" \
+        "* 0.20 ns at ss_cold and 0.15 ns at ff_hot, where the kit flop's outputs changed after 0.23," \
+        "* 0.39 and 0.15 ns: never later, so the macro's hold on its pins gets no more time than a kit" \
+        "* flop gives it. The flops' clock pins stay as a load: the kit flop's clock enters one" \
+        "* inverter of sg13g2_inv_1's sizes (0.74 um and 1.12 um), so 22 such inverters hang on the" \
+        "* clock. A capacitor of 22 times the Liberty's 2.8 fF in their place, with no Miller charge," \
+        "* read 1.2% faster at sf_cold." \
+        "aclock_bridge \[clk\] \[clk_d\] mcu_adc"
     set pins {ce we a0 a1 a2 a3}
     for {set c 0} {$c < 16} {incr c} { lappend pins d$c }
     foreach pin $pins {
-        lappend d "xflop_$pin $pin ${pin}_n clk ${pin}_next mcu mcu 0 sg13g2_dfrbp_1"
+        lappend d "xclock_load_$pin clock_load_$pin clk mcu 0 sg13g2_inv_1"
     }
+    foreach pin $pins {
+        lappend d "a${pin}_in \[${pin}_next\] \[${pin}_d\] mcu_adc" \
+            "aflop_$pin ${pin}_d clk_d NULL NULL ${pin}_q NULL mcu_flop$::initial($pin)" \
+            "a${pin}_out \[${pin}_q\] \[${pin}_a\] mcu_dac" \
+            "xdrive_$pin $pin ${pin}_a mcu 0 sg13g2_buf_1"
+    }
+    lappend d ".model mcu_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p" \
+        ".model mcu_flop0 d_dff clk_delay=40p rise_delay=1p fall_delay=1p ic=0" \
+        ".model mcu_flop1 d_dff clk_delay=40p rise_delay=1p fall_delay=1p ic=1" \
+        ".model mcu_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p" \
+        "+ input_load=1f"
     lappend d "* sleep_req changes at the falling edge before the rising edge that samples it" \
         "xdrive_sleep_req sleep_req sleep_req_next mcu 0 sg13g2_buf_1"
-    lappend d [stimulus $accesses $last $sleep_high]
+    lappend d $stimulus
 
     lappend d "" "* CONTROLLER"
     lappend d ".include \$ROOT/benches/ctrl_cosim.inc"

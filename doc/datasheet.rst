@@ -31,8 +31,9 @@ WL_EN       input     low holds every wordline low and clears the CE and WE regi
 
 SLEEP, PRE and WL_EN swing to VDD. Every input passes a copy of the clock buffer before its
 register, so that flops on the same clock edge can launch it. The benches launch CE, WE, A and D
-from sg13g2_dfrbp_1 flops on the bench clock. Setup and hold at the pins are not characterised
-yet.
+from event-driven flops on the bench clock, each behind a kit buffer (sg13g2_buf_1), which change
+the pins 0.15 to 0.20 ns after CLK at tt, ss_cold and ff_hot, no later than sg13g2_dfrbp_1 flops
+(0.15 to 0.39 ns). Setup and hold at the pins are not characterised yet.
 
 Operation
 ---------

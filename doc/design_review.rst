@@ -45,8 +45,10 @@ Ordinary operation
      - A hold time of 0.2 ns does not let kit flops launch the inputs.
      - medium
      - Every input passes through a copy of the clock buffer before its register. The benches
-       launch CE, WE, A and D from sg13g2_dfrbp_1 flops on the bench clock.
-     - function and read benches at every corner, flop-driven
+       launch CE, WE, A and D from flops on the bench clock: sg13g2_dfrbp_1 at first, now
+       event-driven flops behind kit buffers, which change the pins no later than the kit flops
+       did (0.15 to 0.20 ns after CLK against 0.15 to 0.39 ns at tt, ss_cold and ff_hot).
+     - function and read benches at every corner, pins launched by flops on the bench clock
    * - O5
      - The flow bench printed figures under names that the locked rows do not use.
      - medium
@@ -184,6 +186,17 @@ These are the cases that review raised, with what covers each now.
        206.186 and 206.186 nA; wake at ss_cold 22.476 and 22.472 ns; supply at tt 70.51 and
        70.98 uA (trapezoidal and 1 ns); hold margin at fs_hot 112.47 mV at 1 mV steps and
        112.34 mV at 4 mV. ``.ci/run`` runs the two configurations side by side.
+
+       Second cut, after a clean-clone CI of 2196 s: the 22 kit flops that launched the pins
+       (748 of the 4022 transistors, 19 % of the time of the function bench's first 120 ns at tt)
+       became event-driven flops behind kit buffers, with 22 sg13g2_inv_1 on the clock for their
+       clock pins; and the whole macro's sign-off got one and a half slots a core, since its
+       sleep run, started in row order behind 360 mismatch samples, had ended the run nearly
+       alone. Before (that CI) and after (``signoff sim signoff/damrow.toml B --corner C``):
+       read at sf_cold 2.0525 and 2.0625 ns, split 607.8 and 607.7 mV; function at ff_hot 0 and
+       0 errors; sleep at ff_hot 206.186 and 206.186 nA, read back 0 and 0 bits; wake at ss_cold
+       22.669 and 22.686 ns; supply at tt 70.98 and 71.00 uA. The function run at ff_hot alone
+       took 13.8 min.
      - ``.ci/run`` prints its own time and the CPU time of each bench and corner; the README
        records both. Not met yet: CI took 2196 s on a clean clone, and the miss is listed in
        ``signoff/pending`` (ci_time)

@@ -169,3 +169,26 @@ The first ``rules`` bench of ``signoff/column.toml`` read only the GDS, and sign
 five figures because the command never read ``$SIGNOFF_NETLIST``, so nothing tied them to the
 circuit signed off. ``layout/own_rules.tcl`` now takes that netlist as well and stops unless it
 holds the layout's top cell with its devices (``signoff run signoff/column.toml``, rules rows).
+
+CI stayed over its 30-minute aim with the extracted column
+----------------------------------------------------------
+
+After the layout issue, CI took 2196 s on a clean clone of e4c5576 (8 cores), against an aim of
+30 minutes, though the whole-macro benches had already moved to trapezoidal steps. Two causes,
+read from the start and end times of the run folders of a whole sign-off made on this machine
+with one slot a core, and from ``rusage all`` on the function bench's
+first 120 ns at tt: signoff starts runs in the order of the rows, so the sleep run (15 min) waited
+behind the reads and 360 mismatch samples, started 19 minutes in and ran its last 7 minutes with
+at most one other run beside it; and the 22 kit flops (sg13g2_dfrbp_1) that launched the pins in
+every whole-macro bench were 748 of its 4022 transistors and 19 % of its time. The flops became
+event-driven flops behind kit buffers, which change the pins no later than the kit flops did, and
+the whole macro's sign-off in ``.ci/run`` got one and a half slots a core, so that its long runs
+start early and the cores stay busy to the end.
+
+The first version put the flops' clock pins on the clock as a capacitor, 22 times the Liberty's
+2.8 fF. Read access at sf_cold came out 1.2 % faster (2.0284 against 2.0525 ns), past the 1 %
+that the change was allowed, and the function bench at ff_hot stopped at 130 ns with "timestep
+too small" (``signoff sim signoff/damrow.toml read --corner sf_cold`` and ``function --corner
+ff_hot``). The kit flop's clock enters one inverter of sg13g2_inv_1's sizes, whose Miller charge a
+plain capacitor lacks; with 22 sg13g2_inv_1 on the clock in its place the same read gave
+2.0625 ns, 0.5 % from before, and the function bench at ff_hot read 0 errors over its 520 ns.

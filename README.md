@@ -59,7 +59,8 @@ The figures come from the whole sign-off, `signoff run signoff/damrow.toml` and
 netlists and layout of this commit. The whole-macro benches (function, read, sleep, wake, supply)
 simulate the 16 columns extracted from `layout/column.tcl` (capacitance only) with the periphery as
 schematic with estimated wire loads; signoff's table marks them "on the schematic" because the
-microcontroller's kit flops in the benches have no layout. The bitcell, sense amplifier and sleep
+kit cells of the benches (the clock buffer, the pin drivers, the inverters that stand for the
+microcontroller flops' clock pins, and the Q loads) have no layout. The bitcell, sense amplifier and sleep
 header benches (butterfly, write_trip, hold, offset) are on the schematic. A row over several
 corners gives its worst corner.
 
