@@ -19,7 +19,11 @@ slow_cold                 ss_cold    none (ss, -40 C, 1.08 V)
 The benches are butterfly, write_trip, hold, offset, read (which now also measures the split at SAE
 that the split bench measured before it was folded into the read) and wake. The read and wake
 benches simulate the 16 columns extracted from the drawn column; the others are on the schematic
-of their block. All runs are of this commit's netlists.
+of their block. All runs are of the netlists of commit 0c9caad. The read and wake runs there
+launched the pins from kit flops; the whole-macro benches have since launched them from
+event-driven flops behind kit buffers (commit 25a6003), which moved read access by 0.5 % and
+wake-up by 0.1 % at the corners where it was compared (Design review findings, case L-R1). The
+crossings were not rerun with those benches.
 
 Res and cap corners
 -------------------

@@ -67,13 +67,13 @@ Characteristics
 Corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C),
 sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 85 C). Margins are mean minus three sigma of 30
 mismatch samples. Every figure comes from ``signoff run signoff/damrow.toml`` (read access also
-from ``signoff run signoff/column.toml``), the bench named, and is the worst of the corners that
-its row runs.
+from ``signoff run signoff/column.toml``) in the clean-clone CI run of commit 25a6003, the bench
+named, and is the worst of the corners that its row runs.
 
 ======================================== ============ ============== ========= ========== =========
 Parameter                                Limit        Value          Corner    Bench      View
 ======================================== ============ ============== ========= ========== =========
-Read access, clock edge to valid Q       5 ns max     2.69 ns        ss_cold   read       extracted
+Read access, clock edge to valid Q       5 ns max     2.70 ns        ss_cold   read       extracted
 Read noise margin                        100 mV min   119.9 mV       ff_hot    butterfly  schematic
 Write margin (bitline write trip)        200 mV min   247.5 mV       ss_cold   write_trip schematic
 Hold margin at the retention voltage     50 mV min    112.3 mV       fs_hot    hold       schematic
@@ -82,7 +82,7 @@ Retention voltage in sleep (VDDA)                     691 mV         ff_hot    s
 Wake-up to first valid read              30 ns max    22.7 ns        ss_cold   wake       extracted
 Supply current, 50 MHz, reads and writes 80 uA max    71.0 uA        tt        supply     extracted
 Sense amplifier offset sigma             45 mV max    41.4 mV        ff_hot    offset     schematic
-Bitline split at SAE                     270 mV min   607.8 mV       sf_cold   read       extracted
+Bitline split at SAE                     270 mV min   607.7 mV       sf_cold   read       extracted
 Function, write, sleep, wake, read back  0 errors     0              all five  function   extracted
 ======================================== ============ ============== ========= ========== =========
 

@@ -198,8 +198,8 @@ These are the cases that review raised, with what covers each now.
        22.669 and 22.686 ns; supply at tt 70.98 and 71.00 uA. The function run at ff_hot alone
        took 13.8 min.
      - ``.ci/run`` prints its own time and the CPU time of each bench and corner; the README
-       records both. Not met yet: CI took 2196 s on a clean clone, and the miss is listed in
-       ``signoff/pending`` (ci_time)
+       records both. CI took 2196 s on a clean clone of e4c5576 after the first cut, and 1558 s
+       on a clean clone of 25a6003 after the second
    * - L-R2
      - ``rtl/`` held two d_cosim wrappers whose initial blocks force the controller's state, one
        of them into sleep: bench harness, not product RTL.

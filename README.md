@@ -55,8 +55,9 @@ wire loads.
 ## Results
 
 The figures come from the whole sign-off, `signoff run signoff/damrow.toml` and
-`signoff run signoff/column.toml` (their tables are `build/signoff/NAME/spec/table.md`), on the
-netlists and layout of this commit. The whole-macro benches (function, read, sleep, wake, supply)
+`signoff run signoff/column.toml` (their tables are `build/signoff/NAME/spec/table.md`), in the
+clean-clone CI run of commit 25a6003 (below, under Commands), whose netlists, benches and layout
+this commit keeps unchanged. The whole-macro benches (function, read, sleep, wake, supply)
 simulate the 16 columns extracted from `layout/column.tcl` (capacitance only) with the periphery as
 schematic with estimated wire loads; signoff's table marks them "on the schematic" because the
 kit cells of the benches (the clock buffer, the pin drivers, the inverters that stand for the
@@ -68,8 +69,8 @@ corners gives its worst corner.
 |---|---|---|---|---|
 | function_typical | 0 bits | 0 bits, extracted column | tt | function |
 | function | 0 bits | 0 bits at each of the five corners, extracted column | all | function |
-| read_access | at most 5 ns | 2.69 ns, extracted column (1.61 ns at tt) | ss_cold | read |
-| read_access_stretch | at most 3.5 ns | 2.69 ns, extracted column | ss_cold | read |
+| read_access | at most 5 ns | 2.70 ns, extracted column (1.62 ns at tt) | ss_cold | read |
+| read_access_stretch | at most 3.5 ns | 2.70 ns, extracted column | ss_cold | read |
 | read_noise_margin, mean - 3 sigma | at least 100 mV | 119.9 mV, worst of five corners, schematic | ff_hot | butterfly, 30 samples |
 | write_margin, mean - 3 sigma | at least 200 mV | 247.5 mV, worst of five corners, schematic | ss_cold | write_trip, 30 samples |
 | hold_margin, mean - 3 sigma | at least 50 mV | 119.2 mV (ff_hot and ss_cold), schematic | ss_cold | hold, 30 samples |
@@ -81,28 +82,30 @@ corners gives its worst corner.
 | model_access | at most 15 % | not built | | |
 | controller_bench, controller_reset, controller_route and the four slack rows | | not built | | |
 | offset_sigma (project row) | at most 45 mV | 41.4 mV, worst of five corners, schematic | ff_hot | offset, 30 samples |
-| split_six_sigma (project row) | at least 270 mV | 607.8 mV, extracted column, worst of five corners | sf_cold | read |
+| split_six_sigma (project row) | at least 270 mV | 607.7 mV, extracted column, worst of five corners | sf_cold | read |
 | hold_margin_fs_hot (project row) | at least 50 mV | 112.3 mV, schematic | fs_hot | hold, 30 samples |
 | column DRC and LVS (`signoff/column.toml`) | clean | clean, drawn layout | | KLayout deck of the kit, Netgen |
 | latchup_tie_distance and the four wide-metal rows (project rows) | 0 violations | 0 each, drawn layout | | rules (`layout/own_rules.tcl`) |
 
-Read access at each corner, clock edge to the last Q bit. The schematic column has no wire of
-its own since its ideal bitline loads were taken out, and its bitcells no junction area, so it reads
+Read access at each corner, clock edge to the last Q bit. The schematic column has no wire of its
+own since its ideal bitline loads were taken out, and its bitcells no junction area, so it reads
 faster than the drawn one. The two extracted figures are the same bench on the same extraction and
-differ by up to 0.4 %: the column's subcircuit is the same in both decks, but the periphery reaches
-ngspice from signoff's netlist in one and from the deck's own includes in the other. The cause of
-the difference was not traced further.
+differ by up to 0.8 % (0.4 % with the kit flops that launched the pins before): the column's
+subcircuit is the same in both decks, but the periphery reaches ngspice from signoff's netlist in
+one and from the deck's own includes in the other. The cause of the difference was not traced
+further.
 
 | Corner | Schematic column | Extracted, `signoff/column.toml` | Extracted, `signoff/damrow.toml` |
 |---|---|---|---|
-| tt | 1.496 ns | 1.601 ns | 1.607 ns |
-| ss_cold | 2.491 ns | 2.679 ns | 2.686 ns |
-| ff_hot | 1.031 ns | 1.095 ns | 1.099 ns |
-| sf_cold | 1.917 ns | 2.044 ns | 2.053 ns |
-| fs_hot | 1.928 ns | 2.074 ns | 2.081 ns |
+| tt | 1.506 ns | 1.605 ns | 1.617 ns |
+| ss_cold | 2.507 ns | 2.682 ns | 2.700 ns |
+| ff_hot | 1.037 ns | 1.098 ns | 1.106 ns |
+| sf_cold | 1.928 ns | 2.048 ns | 2.063 ns |
+| fs_hot | 1.940 ns | 2.079 ns | 2.092 ns |
 
-Schematic runs: `signoff sim signoff/damrow.toml read --corner C --schematic --at column_view=0`.
-Extracted runs: the two sign-offs above, each at all five corners.
+Schematic runs: `signoff sim signoff/damrow.toml read --corner C --schematic --at column_view=0`,
+on the benches of commit 25a6003. Extracted runs: the two sign-offs of that commit's CI, each at
+all five corners.
 
 The drawn column (`doc/column.png`, made by `doc/plots/column.py` from `build/layout/column.gds`)
 is 3.60 um x 49.28 um, 177.4 um2, and the bitcell 3.60 um x 1.63 um, 5.87 um2, stepped in mirrored
@@ -169,34 +172,34 @@ own for what it checks, and only a run whose last line is SIGNOFF PASS is signed
 specification asks, and its figures are rows of `signoff/column.toml`.
 
 CI (`.ci/run`) builds everything from source, runs `make test`, then `signoff run` on
-`signoff/damrow.toml` (every core) and `signoff/column.toml` (two cores) side by side, and prints
-the CPU time of each bench and corner. On a clean clone of commit e4c5576 with an
-empty HOME, on this machine's 8 cores, it took 2196 s (36.6 min) and was green: `signoff/column.toml`
+`signoff/damrow.toml` (one and a half slots a core) and `signoff/column.toml` (two slots) side by
+side, and prints the CPU time of each bench and corner. On a clean clone of commit 25a6003 with an
+empty HOME, on this machine's 8 cores, it took 1558 s (26.0 min) and was green: `signoff/column.toml`
 gave SIGNOFF PASS and `signoff/damrow.toml` SIGNOFF OPEN, with only the items of `signoff/pending`
-open. That misses the aim of 30 minutes, and the miss stands in `signoff/pending` (ci_time).
+open. That meets the aim of 30 minutes. The first landing of the extracted column took 2196 s
+(commit e4c5576); the cut since then is in Design review findings (case L-R1) and Design failures.
 
-The CPU time of that run, from `doc/runtimes.sh` (the wall time of each one-thread ngspice run,
-so slightly more than CPU where runs shared a core):
+The CPU time of that run, from `doc/runtimes.sh`. Every ngspice run is one thread; while more
+runs were up than there are cores, each run is counted with its share of the cores over its life,
+so these figures are estimates:
 
 | Bench | Runs | CPU-min |
 |---|---|---|
-| function, five corners | 5 | 22.2 to 25.1 each, 118.2 in all |
-| read, five corners, in each configuration | 10 | 6.4 to 9.2 each, 77.5 in all |
-| sleep at ff_hot | 1 | 14.7 |
-| supply at tt | 1 | 10.6 |
-| wake at ss_cold | 1 | 3.5 |
-| hold, 30 samples at ff_hot, ss_cold and fs_hot | 90 | 27.8 |
-| offset, butterfly and write_trip, 30 samples at five corners | 450 | 9.6 |
-| in all | | 261.8 (224.4 for the macro, 37.4 for the column) |
+| function, five corners | 5 | 15.0 to 17.3 each, 79.1 in all |
+| read, five corners, in each configuration | 10 | 4.5 to 6.0 each, 52.1 in all |
+| sleep at ff_hot | 1 | 12.4 |
+| supply at tt | 1 | 10.2 |
+| wake at ss_cold | 1 | 2.6 |
+| hold, 30 samples at ff_hot, ss_cold and fs_hot | 90 | 22.3 |
+| offset, butterfly and write_trip, 30 samples at five corners | 450 | 6.9 |
+| in all | | 185.3 (160.5 for the macro, 24.8 for the column) |
 
-261.8 CPU-min on 8 cores cannot end in less than 33 min however the runs are packed, so the aim
-needs about 30 CPU-min less work. Before the changes of the layout issue the same sign-off took
-1990 s with the schematic column; since then the extracted column, five more reads for the
-column's own sign-off and the later, tracking sense enable came in; the trapezoidal steps and
-the 1 ns step ceiling took 27 to 44 % off each whole-macro bench, the split bench was folded into
-the read, and the hold bench got quicker (Design review findings, case L-R1), which was not
-enough. signoff starts runs in the order of the
-specification's rows, so the sleep and supply runs start last and end the run.
+Two changes took CI from 2196 s to 1558 s. The microcontroller's 22 kit flops in the whole-macro
+benches, 19 % of the time of the function bench's first 120 ns at tt, became event-driven flops behind kit buffers that change the
+pins no later than the kit flops did. And signoff starts runs in the order of the specification's
+rows, so the sleep and supply runs waited behind 360 mismatch samples and ended the run with the
+other cores idle; the whole macro's sign-off now has 12 slots on the 8 cores, and its long runs
+start early.
 
 ## Documents
 
