@@ -33,7 +33,9 @@ SLEEP, PRE and WL_EN swing to VDD. Every input passes a copy of the clock buffer
 register, so that flops on the same clock edge can launch it. The benches launch CE, WE, A and D
 from event-driven flops on the bench clock, each behind a kit buffer (sg13g2_buf_1), which change
 the pins 0.15 to 0.20 ns after CLK at tt, ss_cold and ff_hot, no later than sg13g2_dfrbp_1 flops
-(0.15 to 0.39 ns). Setup and hold at the pins are not characterised yet.
+(0.15 to 0.39 ns). These edges come from copies of the read deck run by hand to 60 ns at those
+three corners, once with each kind of flop (commits a600e1c and 25a6003, extracted column); the
+copies are not kept. Setup and hold at the pins are not characterised yet.
 
 Operation
 ---------

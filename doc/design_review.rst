@@ -47,7 +47,8 @@ Ordinary operation
      - Every input passes through a copy of the clock buffer before its register. The benches
        launch CE, WE, A and D from flops on the bench clock: sg13g2_dfrbp_1 at first, now
        event-driven flops behind kit buffers, which change the pins no later than the kit flops
-       did (0.15 to 0.20 ns after CLK against 0.15 to 0.39 ns at tt, ss_cold and ff_hot).
+       did (0.15 to 0.20 ns after CLK against 0.15 to 0.39 ns at tt, ss_cold and ff_hot, from
+       copies of the read deck run by hand to 60 ns with each kind of flop).
      - function and read benches at every corner, pins launched by flops on the bench clock
    * - O5
      - The flow bench printed figures under names that the locked rows do not use.
@@ -188,7 +189,8 @@ These are the cases that review raised, with what covers each now.
        112.34 mV at 4 mV. ``.ci/run`` runs the two configurations side by side.
 
        Second cut, after a clean-clone CI of 2196 s: the 22 kit flops that launched the pins
-       (748 of the 4022 transistors, 19 % of the time of the function bench's first 120 ns at tt)
+       (748 of the 4022 transistors, 19 % of the time of the function bench's first 120 ns at tt,
+       from ``rusage all`` on copies of that deck run by hand with and without them)
        became event-driven flops behind kit buffers, with 22 sg13g2_inv_1 on the clock for their
        clock pins; and the whole macro's sign-off got one and a half slots a core, since its
        sleep run, started in row order behind 360 mismatch samples, had ended the run nearly
