@@ -34,8 +34,8 @@ register, so that flops on the same clock edge can launch it. The benches launch
 from event-driven flops on the bench clock, each behind a kit buffer (sg13g2_buf_1), which change
 the pins 0.15 to 0.20 ns after CLK at tt, ss_cold and ff_hot, no later than sg13g2_dfrbp_1 flops
 (0.15 to 0.39 ns). These edges come from copies of the read deck run by hand to 60 ns at those
-three corners, once with each kind of flop (commits a600e1c and 25a6003, extracted column); the
-copies are not kept. Setup and hold at the pins are not characterised yet.
+three corners, once with each kind of flop (the read decks of commits a600e1c and 25a6003, on the
+extracted-column netlist of an earlier local sign-off run); the copies are not kept. Setup and hold at the pins are not characterised yet.
 
 Operation
 ---------
