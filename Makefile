@@ -10,10 +10,12 @@ SA_POPULATION := 16
 SA_GENERATIONS := 10
 WORKERS ?= 6
 
-MACRO_BENCHES := $(addprefix benches/,$(addsuffix .sp,function read sleep wake supply))
-GENERATED := cells/array.sp benches/ioff.sp benches/hold_array.inc benches/macro_state.inc $(MACRO_BENCHES)
+MACRO_BENCHES := $(addprefix benches/,$(addsuffix .sp,function read sleep wake supply model_read))
+MODEL_BLOCKS := benches/model_timing.sp benches/model_wake.sp
+GENERATED := cells/array.sp benches/ioff.sp benches/hold_array.inc benches/macro_state.inc $(MACRO_BENCHES) \
+    $(MODEL_BLOCKS)
 
-.PHONY: all netlists cosim test sizing plots function signoff runtimes crossings layout clean
+.PHONY: all netlists cosim test sizing plots macro_plots gnuplot pin_timing flow function signoff runtimes crossings layout clean
 
 all: netlists cosim layout
 
@@ -30,6 +32,9 @@ benches/hold_array.inc benches/macro_state.inc &: benches/state.tcl
 	tclsh $<
 
 $(MACRO_BENCHES) &: benches/macro.tcl
+	tclsh $<
+
+$(MODEL_BLOCKS) &: benches/model_blocks.tcl
 	tclsh $<
 
 # CONTROLLER FOR D_COSIM
@@ -70,9 +75,29 @@ sizing:
 # Reruns the read and hold butterflies at fs_hot when build/plots holds none. The picture of the
 # drawn column comes from KLayout's Python module, which the interpreter in PYTHON_EXE holds.
 PYTHON_EXE ?= python3
-plots: layout
+plots: layout macro_plots
 	tclsh doc/plots.tcl
 	$(PYTHON_EXE) doc/plots/column.py
+
+# Sleep leakage against temperature and the wake-up waveform, from the named runs under
+# build/plots; a missing run is made again (about 2 CPU-hours for all nine).
+macro_plots: gnuplot | all
+	tclsh doc/macro_plots.tcl
+
+gnuplot:
+	@command -v gnuplot > /dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox
+
+# PIN SETUP AND HOLD
+# Outside CI. Both corners search at once, one ngspice run each; doc/pin_timing.rst records
+# the figures.
+PIN_TIMING_CORNERS := ss_cold ff_hot
+pin_timing: | all
+	tclsh benches/pin_timing.tcl
+	@pids=; for corner in $(PIN_TIMING_CORNERS); do \
+	    tclsh char/pin_timing.tcl $$corner > build/pin_timing/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(PIN_TIMING_CORNERS); do tail -n 1 build/pin_timing/$$corner.log; done; exit $$status
+	tclsh char/pin_timing.tcl --table $(PIN_TIMING_CORNERS)
 
 # CROSSINGS
 # Each block's shortest bench once, nominal, where the supply and temperature ranges cross
@@ -93,6 +118,11 @@ build/crossings/%.log: | all
 	signoff sim signoff/damrow.toml $(word 1,$(subst ., ,$*)) \
 	    $(CROSSING_$(word 2,$(subst ., ,$*))) --samples 0 --out build/crossings/$* > $@.part 2>&1
 	mv $@.part $@
+
+# CONTROLLER THROUGH OPENROAD
+# The stock flow on two cores, routed and timed at the slow and fast corners, in build/flow
+flow:
+	flow/run.sh
 
 # MAIN JOB
 function: all

@@ -305,3 +305,18 @@ for {set n 1} {$n <= 12} {incr n} {
 deck supply "whole macro: supply current at 50 MHz, alternating writes and reads" reset $accesses 13 \
     {} 1n [list "meas tran supply avg i(vdd) from=[ns [rise 5]] to=[ns [rise 13]] > meas.log" \
         "let current_ua = -1e6 * supply" "echo \"current_ua = \$&current_ua\""]
+
+# Model reference: the short read that the model bench sets the model against. From the stored
+# state it reads word 1, then word 2 (AAAA to 5555), so every bit toggles in the second access,
+# which is the one measured.
+set measures [access_times access_ns {2}]
+lappend measures \
+    "meas tran clock_edge when v(clk)=\$&half rise=1 from=[ns [expr {[rise 2] - 1}]] > meas.log" \
+    "meas tran wordline_edge when v(xmacro.wl2)=\$&half rise=1 from=[ns [expr {[rise 2] - 1}]] > meas.log" \
+    "meas tran enable_edge when v(xmacro.sae)=\$&half rise=1 from=[ns [expr {[rise 2] - 1}]] > meas.log" \
+    "let wordline_ns = 1e9 * (wordline_edge - clock_edge)" \
+    "let enable_ns = 1e9 * (enable_edge - clock_edge)" \
+    "echo \"wordline_ns = \$&wordline_ns\"" \
+    "echo \"enable_ns = \$&enable_ns\""
+deck model_read "whole macro: short read, the model's reference" reset {{0 read 1} {1 read 2}} 2 \
+    {} 1n $measures

@@ -74,3 +74,9 @@ signoff/damrow.toml``).
 No block stopped working or missed a limit at a crossing, so nothing was mended and no row was
 added. The lowest read noise margin, 117.6 mV at fast_hot_low, is 2.3 mV under the ff_hot
 corner's 119.9 mV and 17.6 mV above its limit.
+
+The hold runs above were made with the hold bench as one deck, before its butterfly moved to a run
+of its own without the array (``benches/hold.tcl``). The nominal figure is the same either way
+(263.84 mV at ff_hot, ``signoff sim signoff/damrow.toml hold --corner ff_hot --samples 0``); the
+sampled ones would differ, because each cell now takes its mismatch draw in the smaller deck. The
+crossings were not run again.

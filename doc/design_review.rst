@@ -53,8 +53,8 @@ Ordinary operation
    * - O5
      - The flow bench printed figures under names that the locked rows do not use.
      - medium
-     - The flow script is to print route_violations and the four slack figures by those names.
-     - not built yet: listed in ``signoff/pending``
+     - ``flow/run.sh`` prints route_violations and the four slack figures by those names.
+     - the controller_route and four slack rows (flow bench)
 
 Limits, errors and mode changes
 -------------------------------
@@ -90,7 +90,7 @@ Limits, errors and mode changes
      - Fixed latencies with no handshake: wl_en low at j+3/2, sleep high at j+2, first access
        launched at k.
      - controller Icarus test, function bench (read launched at j served, write launched at j+1
-       dropped)
+       dropped), ctrl_bench (every access against the event table, 4000 seeded cycles)
    * - L4
      - A controller on a lower supply than VDD leaves the always-on buffer half on.
      - medium
@@ -225,3 +225,44 @@ These are the cases that review raised, with what covers each now.
        split stayed 821.53 mV (read and split benches at tt, schematic column with its ideal
        bitline loads, before and after the move).
      - LVS of the column; function bench (writes through the register)
+
+Model and controller
+--------------------
+
+Cases met while the model, the controller's benches and its flow were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A reset pulse shorter than a clock phase while asleep: asserted 7 ns into a high phase and
+       released 2 ns later, it lets PRE fall at the next falling edge, 3 ns after the headers
+       turned on. Where the headers, VDDP and the bitlines need longer than that, the first
+       access reads or writes on low bitlines.
+     - medium
+     - The datasheet asks that reset be held low across a rising edge of CLK, which leaves at
+       least half a period before PRE falls; the wake ramp is 2.2 to 2.7 ns (model bench). The
+       controller is unchanged.
+     - ctrl_bench holds every reset over one to three rising edges; the model marks an access
+       after such a short precharge as unknown
+   * - M2
+     - The model's sense-enable-to-Q stage from schematic amplifiers read 14 % short of the
+       extracted macro at ss_cold.
+     - high
+     - The stage is taken from one drawn column with its own bitcells, as the slower of the two
+       Q edges (Design failures).
+     - model_access row at the five corners
+   * - M3
+     - Synthesis could merge the AND of the rising-edge and falling-edge flops that makes pre
+       into other logic, and a glitch on pre would start a precharge in an access.
+     - medium
+     - ``flow/keep.tcl`` keeps the pre and wl_en nets, and ``flow/time.tcl`` stops unless pre is
+       one two-input gate fed by the two flops in the routed design.
+     - flow bench
+

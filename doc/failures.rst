@@ -192,3 +192,44 @@ too small" (``signoff sim signoff/damrow.toml read --corner sf_cold`` and ``func
 ff_hot``). The kit flop's clock enters one inverter of sg13g2_inv_1's sizes, whose Miller charge a
 plain capacitor lacks; with 22 sg13g2_inv_1 on the clock in its place the same read gave
 2.0625 ns, 0.5 % from before, and the function bench at ff_hot read 0 errors over its 520 ns.
+
+The model's sense-enable-to-Q stage came from schematic amplifiers
+-----------------------------------------------------------------
+
+The first timing block of the model bench fired 16 schematic sense amplifiers on a bitline split
+of six offset budgets (270 mV), and the model read 2.32 ns at ss_cold against the extracted
+macro's 2.70 ns, 14 % short and close to the 15 % of the model_access row. The short whole-macro
+read put its edges at 1.36 ns (WL) and 1.88 ns (SAE) after CLK and its last Q bit at 2.70 ns, so
+almost all of the gap was in SAE to Q: the drawn amplifier and its Q driver carry their extracted
+wiring, and Q falls slower than it rises (0.74 against 0.57 ns at ss_cold in the drawn column).
+The block now reads one drawn column with its own bitcells, words 1 and 2 in turn, and takes the
+slower of the falling and rising Q; the other 15 columns load the wordline and SAE. The model then
+reads 2.57 ns at ss_cold, 4.6 % short (``signoff sim signoff/damrow.toml model --corner ss_cold``).
+
+Its first measure also timed the wrong wordline (WL2 where the cycle read word 1), and ngspice
+stopped the measure as out of interval.
+
+A recovered operating point failed the model bench's read
+----------------------------------------------------------
+
+The short read of the model bench stopped in our log reader at "Warning: singular matrix" on the
+first operating-point try, which gmin stepping then finished. signoff runs the same deck and
+accepts the same log. ``tcl/spiceread.tcl`` now forgives that warning only when "Dynamic gmin
+stepping completed" follows it, and fails otherwise; ``tests/test_spiceread.tcl`` has a log of
+each kind.
+
+Icarus 13 and the model's parameter file
+----------------------------------------
+
+Icarus 13 has no associative array with a string key, and a ``case`` on a string compared
+operands of different widths at run time. The model reads its parameter file with an if-else
+chain and marks each parameter seen in a bit vector. In the controller bench, ``cover`` is a
+SystemVerilog keyword and could not name a task, and a conditional operator between two strings
+padded the shorter one with blanks.
+
+The controller's flow stopped at the power grid
+-----------------------------------------------
+
+With a core sized from a 20 % utilisation, the controller's core was 44 um wide, and the power
+grid step stopped with PDN-0185: the kit's TopMetal1 straps need about 54 um. ``flow/config.mk``
+now fixes a 100 um die with a 65 um core.

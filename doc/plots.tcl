@@ -38,15 +38,22 @@ proc rerun {bench file figure} {
         fail "'$command' failed: $message"
     }
 
+    # The hold bench is a command whose butterfly step runs in a folder of its own
     set run [file join $root build signoff damrow.sim.$bench spec $bench $corner]
-    spiceread::table [file join $run $file] 8
-    if {![regexp -line "^\\s*$figure\\s*=\\s*(\\S+)" [slurp [file join $run post.log]] -> value]} {
-        fail "$run/post.log prints no $figure"
+    set log [file join $run post.log]
+    set curves [file join $run $file]
+    if {$bench eq "hold"} {
+        set log [file join $run command.log]
+        set curves [file join $run butterfly $file]
+    }
+    spiceread::table $curves 8
+    if {![regexp -line "^\\s*$figure\\s*=\\s*(\\S+)" [slurp $log] -> value]} {
+        fail "$log prints no $figure"
     }
     set notes [list "# made by: $command" "# $figure = $value"]
     if {$bench eq "hold"} {
-        if {![regexp {retention voltage\s+(\S+) mV} [slurp [file join $run run.log]] -> retention]} {
-            fail "$run/run.log prints no retention voltage"
+        if {![regexp -line {^retention_mv = (\S+)$} [slurp $log] -> retention]} {
+            fail "$log prints no retention voltage"
         }
         lappend notes "# retention_mv = $retention"
     }
@@ -54,7 +61,7 @@ proc rerun {bench file figure} {
     file mkdir $data
     set channel [open [file join $data $file] w]
     puts $channel [join $notes \n]
-    puts -nonewline $channel [slurp [file join $run $file]]
+    puts -nonewline $channel [slurp $curves]
     close $channel
 }
 

@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
 # Prints the CPU time of each bench and corner of the last sign-off runs, summed over mismatch
-# samples. Every ngspice run is one thread and runs from the birth of its run.log to its last
-# write. While more runs are up than the machine has cores, the kernel shares the cores among
-# them, so each run's CPU time is taken as its share of the cores over its life: the integral of
-# min(1, cores / runs up) over the time it was up, counting the runs of every folder given.
+# samples. Every ngspice run is one thread and runs from the birth of its run.log (a command
+# bench's command.log) to its last write. While more runs are up than the machine has cores, the
+# kernel shares the cores among them, so each run's CPU time is taken as its share of the cores
+# over its life: the integral of min(1, cores / runs up) over the time it was up, counting the
+# runs of every folder given.
 # Usage: doc/runtimes.sh [build/signoff/NAME ...]
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -11,11 +12,12 @@ folders=("$@")
 [ ${#folders[@]} -gt 0 ] || folders=(build/signoff/*)
 cores=$(nproc)
 for folder in "${folders[@]}"; do
-    for log in "$folder"/spec/*/*/run.log; do
+    # A command bench (model, hold, the controller's) logs to command.log over its whole life
+    for log in "$folder"/spec/*/*/run.log "$folder"/spec/*/*/command.log; do
         [ -f "$log" ] || continue
         born=$(stat -c %W "$log")
         [ "$born" -gt 0 ] || { echo "runtimes: the file system keeps no birth time for $log" >&2; exit 1; }
-        run=${log%/run.log}
+        run=${log%/*}
         corner=${run##*/}
         bench=${run%/*}
         bench=${bench##*/}

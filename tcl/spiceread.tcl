@@ -5,6 +5,10 @@ namespace eval spiceread {
     # Any of these in a log fails the run. Figure names must not begin with "error".
     variable trouble {\merror|\mfatal|timestep too small|singular matrix|no convergence}
 
+    # A singular matrix in the first operating point try is forgiven once gmin stepping has
+    # finished it, as ngspice itself goes on then.
+    variable recovered {^Note: Dynamic gmin stepping completed}
+
     # Last lines of a finished batch run: a .control section that ends by itself, one that
     # ends with quit, and a deck without a .control section.
     variable finished {
@@ -99,12 +103,21 @@ proc spiceread::table {path {columns {}}} {
 # A figure printed more than once must repeat its value (a .meas result echoed again).
 proc spiceread::figures {path names} {
     variable trouble
+    variable recovered
     variable finished
     set found {}
     set complete 0
     set lineNumber 0
+    set singular ""
     foreach line [Lines $path] {
         incr lineNumber
+        if {[regexp -- $recovered $line]} {
+            set singular ""
+        }
+        if {$singular eq "" && [regexp -- {^Warning: singular matrix} $line]} {
+            set singular "$lineNumber: [string trim $line]"
+            continue
+        }
         if {[regexp -nocase -- $trouble $line]} {
             error "spiceread: $path:$lineNumber: ngspice reports a failure:\
                    [string trim $line]"
@@ -133,6 +146,9 @@ proc spiceread::figures {path names} {
             continue
         }
         dict set found $name $value
+    }
+    if {$singular ne ""} {
+        error "spiceread: $path:$singular, and gmin stepping never finished the operating point"
     }
     if {!$complete} {
         error "spiceread: $path: ends at line $lineNumber before the end of the run"

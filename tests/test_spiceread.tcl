@@ -14,6 +14,11 @@ proc ::spiceread_cases::folder {name} {
 
 # DATA FILES
 
+test spiceread_figures_gmin_recovered {
+    set figures [spiceread::figures [::spiceread_cases::path log_gmin_recovered.log] {access_ns}]
+    near [dict get $figures access_ns] 2.6967 1e-9 "access after a recovered operating point"
+}
+
 test spiceread_table_good {
     set rows [spiceread::table [::spiceread_cases::path table_good.dat] 3]
     check {[llength $rows] == 11} "[llength $rows] rows"
@@ -78,6 +83,9 @@ test spiceread_figures_refuse_bad_logs {
         "mangled value accepted"
     expect_error {spiceread::figures [::spiceread_cases::path log_control.log] {tdel t_sa}} \
         {*log_control.log: no line 't_sa = number'} "missing figure accepted"
+    expect_error {spiceread::figures [::spiceread_cases::path log_singular.log] {access_ns}} \
+        {*log_singular.log:2: Warning: singular matrix:*gmin stepping never finished*} \
+        "unrecovered singular matrix accepted"
     expect_error {spiceread::figures [::spiceread_cases::path no_such.log] {tdel}} \
         {*no_such.log: no such file} "missing log accepted"
 }

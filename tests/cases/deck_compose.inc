@@ -1,0 +1,2 @@
+* copied in, with the root resolved
+.param path="$ROOT/build"

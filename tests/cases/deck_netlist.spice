@@ -1,0 +1,3 @@
+* netlist that defines inv
+.subckt INV A Y VDD VSS
+.ends
