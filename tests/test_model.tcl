@@ -91,3 +91,14 @@ test model_parameter_file_in_icarus {
     expect_error {exec vvp -n $folder/model.vvp +damrow_parameters=$folder/short.parameters 2>@1} \
         {*holds 1 of the 10 parameters*} "short parameter file accepted"
 }
+
+# Sleep in the model: Q low, the word kept with the clamp and lost (X) with the supply cut
+test model_sleep_retention {
+    set folder [file join build tests model_sleep]
+    file delete -force $folder
+    file mkdir $folder
+    exec iverilog -g2012 -Wall -o $folder/tb.vvp model/damrow.sv tests/cases/model_sleep_tb.sv 2>@1
+    set log [exec vvp -n $folder/tb.vvp 2>@1]
+    check {[regexp -line {^in sleep: 0000 0000$} $log]} "Q low in sleep:\n$log"
+    check {[regexp -line {^after wake: c3a5 xxxx$} $log]} "word kept with the clamp, lost without:\n$log"
+}
