@@ -161,6 +161,12 @@ module ctrl_bench;
                         tags[0] = AT_K;
                         if (phase == HALT)
                             two_sample_requests++;
+                        // The SR latches come up with VDDP in either state, so Q is not
+                        // compared from a wake out of sleep to the next read.
+                        if (phase == ASLEEP) begin
+                            q_known = 1'b0;
+                            q_source = $sformatf("wake at edge %0d", edge_count);
+                        end
                         phase = WAKE;
                     end
                 // Only after a reset released in the low phase
@@ -186,9 +192,11 @@ module ctrl_bench;
     // RESET
     always @(negedge rst_n) begin
         if (table_known) begin
-            if (phase == ASLEEP)
+            if (phase == ASLEEP) begin
                 resets_asleep++;
-            else
+                q_known = 1'b0;
+                q_source = "reset in sleep";
+            end else
                 resets_awake++;
         end
         phase = WAKE;

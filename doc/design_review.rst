@@ -265,4 +265,12 @@ Cases met while the model, the controller's benches and its flow were built.
      - ``flow/keep.tcl`` keeps the pre and wl_en nets, and ``flow/time.tcl`` stops unless pre is
        one two-input gate fed by the two flops in the routed design.
      - flow bench
+   * - M4
+     - Q after a wake: the first model held Q low from the wake to the first read, but in the
+       wake bench at ss_cold the SR latches come up high with VDDP (Q0 and Q1 rise about 3 ns
+       after edge k), so the model and ctrl_bench promised a Q that the macro does not give.
+     - low
+     - The model makes Q unknown from a wake out of sleep (or a reset in sleep) to the next
+       read, and ctrl_bench compares Q again only after that read. The datasheet states it.
+     - ctrl_bench (0 failures), wake bench (first read valid at 22.7 ns)
 

@@ -126,7 +126,10 @@ module damrow (
                 memory[word] = 'x;
     end
 
+    // The SR latches come up with VDDP in either state, so Q is unknown from
+    // the wake until the first read.
     always @(negedge SLEEP) begin
+        Q <= 'x;
         wake_time = $realtime;
         waking = 1'b1;
         bitlines_low = 1'b0;
