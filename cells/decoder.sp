@@ -27,9 +27,10 @@ XCLAMPDRV WL_EN clamp VDD VSS inv wn=0.3u wp=0.45u ; on VDD so the clamps hold i
 
 * INPUT REGISTERS
 * Each input passes two inverters, as the clock does. The long first stage
-* keeps the data later than the register clock at every corner, so the pin
-* hold time stays negative.
-XCED1 CE ce_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; long and weak: the input arrives after the register clock at every corner
+* delays a falling input past the register clock, but a rising one reaches
+* the flop 6 to 110 ps before it, so the pin hold of A is only the flop's
+* own: -0.009 ns at ss_cold and -0.032 ns at ff_hot (Pin setup and hold).
+XCED1 CE ce_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; long and weak: its weak PMOS delays a falling input
 XCED2 ce_n ce_late VDDP VSS inv wn=0.3u wp=0.45u ; restores the slow edge of XCED1
 XCEREG ce_late clock enable ce_q ce_qb VDDP VSS dff
 XWED1 WE we_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XCED1

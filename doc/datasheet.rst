@@ -35,7 +35,31 @@ from event-driven flops on the bench clock, each behind a kit buffer (sg13g2_buf
 the pins 0.15 to 0.20 ns after CLK at tt, ss_cold and ff_hot, no later than sg13g2_dfrbp_1 flops
 (0.15 to 0.39 ns). These edges come from copies of the read deck run by hand to 60 ns at those
 three corners, once with each kind of flop (the read decks of commits a600e1c and 25a6003, on the
-extracted-column netlist of an earlier local sign-off run); the copies are not kept. Setup and hold at the pins are not characterised yet.
+extracted-column netlist of an earlier local sign-off run); the copies are not kept.
+
+Setup and hold at the pins, found by ``make pin_timing`` (outside CI) on the whole macro with the
+extracted column, each input edge moved until the access failed, 20 ps resolution. Setup is the
+time from the pin's edge to the CLK edge, hold from the CLK edge to the pin's edge, both between
+50 % points:
+
+======== ========= =========== ==========
+Pins     Corner    Setup (ns)  Hold (ns)
+======== ========= =========== ==========
+CE, WE   ss_cold   0.029       -0.084
+A[3:0]   ss_cold   0.110       -0.009
+D[15:0]  ss_cold   0.084       -0.003
+CE, WE   ff_hot    0.053       -0.092
+A[3:0]   ff_hot    0.113       -0.032
+D[15:0]  ff_hot    0.112       -0.011
+======== ========= =========== ==========
+
+Each figure is the last passing offset of an eight-run bisection, runs
+``build/pin_timing/CORNER/runN`` of ``signoff sim char/macro.toml pin_timing`` (Pin setup and
+hold, "Results", names each run). Setup meets 0.5 ns with room, but the hold of A and D is only a
+few ps below zero: the input delay pair holds back a falling input, not a rising one. The
+launching flops' clock-to-output delay (0.15 ns or more for sg13g2_dfrbp_1) must cover the skew
+between their clock and CLK. CE and WE were moved in one direction only (rising for setup, falling
+for hold); a late falling or early rising CE or WE was not run.
 
 Operation
 ---------
@@ -45,6 +69,23 @@ clock follows once the registers and predecoders have settled. A write drives th
 the write drivers. A read fires the sense amplifiers once the sense-enable delay has passed, and
 the SR latch behind each one drives Q until the next read. Wordlines, write enable and sense enable
 fall at the falling edge, before precharge returns.
+
+An access is launched by the microcontroller's flops at edge n and performed in cycle n+1:
+
+::
+
+                      n         n+1       n+2
+   CLK           \____/~~~~\____/~~~~\____/~~~~\____
+   CE, WE, A, D  ======X=========X=========X=========
+   PRE_B         \____/~~~~\____/~~~~\____/~~~~\____   (inside: precharge off while high)
+   WL[A]         ________________/~~\________________
+   SAE, a read   _________________/~\________________
+   Q, a read     ==================X=================
+
+The wordline rises t_clk_wl after the clock edge, the sense enable t_wl_sae after the wordline,
+and Q settles t_sae_q after that (model bench at tt: 0.85, 0.26 and 0.43 ns; the extracted macro
+reads 1.62 ns in all). A write cycle moves the bitlines through the write drivers in the same high
+phase and leaves Q alone. Q holds the last word read through write and idle cycles.
 
 The controller has fixed latencies, so the microcontroller needs no handshake:
 
@@ -61,7 +102,30 @@ reset                   asynchronous   sleep low, pre high, wl_en low
 ======================= ============== ==================================================
 
 A request that is low again at j+1 is cancelled and wl_en stays high. A request low at j+2 wakes
-at once, following the row of edge k.
+at once, following the row of edge k. An access launched after j and before k is dropped, because
+WL_EN low holds the CE and WE registers clear.
+
+::
+
+                       j         j+1       j+2                k         k+1       k+2
+   CLK       ~~~~~\____/~~~~\____/~~~~\____/~~~~\____ .. _____/~~~~\____/~~~~\____/~~~~
+   sleep_req _____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~ .. ______________________________
+   WL_EN     ~~~~~~~~~~~~~~~~~~~~~~~~~\______________ .. __________/~~~~~~~~~~~~~~~~~~~
+   SLEEP     ______________________________/~~~~~~~~~ .. ~~~~~\________________________
+   PRE       ________________________________________ .. _____/~~~~\___________________
+   VDDP      ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_________ .. _____/~~~~~~~~~~~~~~~~~~~~~~~~
+   VDDA      ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\--------- .. -----/~~~~~~~~~~~~~~~~~~~~~~~~
+   Q         ==============================\_________ .. _____XXXXXXXXXXX==============
+
+The headers turn on at k, VDDP and the bitlines (held by PRE) come up within the half cycle, and
+the first access, launched at k, is read in cycle k+1: at ss_cold Q is valid 22.7 ns after edge k.
+Q is low in sleep, but from the wake to the first read it is unknown: the SR latches come up with
+VDDP in either state (in the wake bench at ss_cold, Q0 and Q1 both rise about 3 ns after edge k).
+
+The controller's reset must be held low across a rising edge of CLK. A shorter pulse while asleep
+can let PRE fall at the next falling edge before VDDP and the bitlines are up, and the first access
+then reads or writes garbage (seen in the model with a 2 ns pulse; ``benches/ctrl_bench.sv`` holds
+every reset over one to three rising edges).
 
 Characteristics
 ---------------

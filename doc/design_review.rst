@@ -273,4 +273,15 @@ Cases met while the model, the controller's benches and its flow were built.
      - The model makes Q unknown from a wake out of sleep (or a reset in sleep) to the next
        read, and ctrl_bench compares Q again only after that read. The datasheet states it.
      - ctrl_bench (0 failures), wake bench (first read valid at 22.7 ns)
+   * - M5
+     - The pin hold of A and D is only a few ps negative (-0.003 ns for D and -0.009 ns for A at
+       ss_cold): the long first inverter of each input's delay pair holds back a falling input
+       past the register clock, but a rising input reaches the flop 6 to 110 ps before it. The
+       decoder's and data register's comments claimed otherwise.
+     - medium
+     - No circuit change: the claim of at most 0 ns hold is met, and the launching flops'
+       clock-to-output delay (0.15 ns or more) covers clock skew below that. The comments now
+       state it, and the datasheet gives the figures. A late falling or early rising CE or WE
+       was not run.
+     - ``make pin_timing`` at ss_cold and ff_hot (Pin setup and hold)
 

@@ -233,3 +233,11 @@ The controller's flow stopped at the power grid
 With a core sized from a 20 % utilisation, the controller's core was 44 um wide, and the power
 grid step stopped with PDN-0185: the kit's TopMetal1 straps need about 54 um. ``flow/config.mk``
 now fixes a 100 um die with a 65 um core.
+
+The pin bench read correct writes as failures
+---------------------------------------------
+
+The first pin setup and hold bench checked every readback against the stored state that the run
+started from, so a write test that wrote its word properly read as a failure. The generator now
+keeps the words that its own program writes, and the expected readback follows them. The two runs
+made at each corner before the fix were thrown away.

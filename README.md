@@ -50,6 +50,8 @@ wire loads.
 | gates (inv, nand2, nand3, nor2, dff) | `cells/*.sp` |
 | top level | `cells/damrow.sp` |
 | controller (sleep, wake, precharge and WL enable) | `rtl/damrow_ctrl.sv` |
+| real-number model of the macro | `model/damrow.sv` |
+| the controller through the kit's OpenROAD flow | `flow/run.sh` (with `flow/config.mk`, `flow/damrow_ctrl.sdc`) |
 | the controller's d_cosim wrappers for the benches, one forcing it asleep | `benches/damrow_ctrl_cosim*.sv` |
 
 ## Results
@@ -118,6 +120,71 @@ Only a run whose last line is SIGNOFF PASS is signed off. Today the verdict of
 `signoff/damrow.toml` is SIGNOFF OPEN, and every open item, with its reason, stands in
 `signoff/pending`: the model, the controller's own benches and its flow are still to come.
 
+## Model
+
+`model/damrow.sv` is a real-number SystemVerilog model with the macro's signal pins (the corner,
+and with it the supply, comes from its parameter file, `+damrow_parameters=FILE`). It performs one
+access a cycle at the rising edge of CLK, holds Q through write and idle cycles, pulls Q low in
+sleep, makes Q unknown from a wake to the next read (the SR latches come up with VDDP in either
+state, as the wake bench shows), and keeps the words through sleep at the clamp's voltage. With the clamp left out
+(parameter `CLAMP = 0`) the array's supply is cut in sleep and every word becomes X. An access
+made while PRE is high, or after PRE fell before the headers, VDDP and the bitlines were up, gives
+X. Its figures follow three equations:
+
+| Figure | Equation |
+|---|---|
+| read access, clock edge to Q | t_clk_wl + t_wl_sae + t_sae_q |
+| wake-up, edge k to the first valid Q | one clock period + read access, with X where t_header + t_vddp + t_precharge exceed half a period |
+| sleep leakage | 256 x i_cell at the retention voltage + i_header_off (HP) + i_always_on |
+
+The model bench (`benches/model.tcl`) is a command bench of `signoff/damrow.toml` that runs at
+every corner. It takes the ten parameters from three block runs at that corner, each through
+signoff's header and netlist:
+
+- timing (`benches/model_timing.sp`): the decoder with its wire loads, the sense-enable delay, and
+  one drawn column with its own bitcells for SAE to Q, as the slower of a falling and a rising Q.
+  The other 15 columns are there as wordline and SAE loads.
+- sleep (`benches/model_sleep.sp`): the header, clamp and array at their sleep operating point,
+  which give the retention voltage, the array's current, HP's off-current with VDDP at ground, and
+  the always-on gates.
+- wake (`benches/model_wake.sp`): the header with the 16 drawn columns on VDDA and VDDP, from the
+  sleep state, SLEEP falling while PRE holds the precharge on.
+
+Icarus then runs the model with those parameters (`benches/model_top.sv` times a read and a wake),
+and a short read of the whole macro on the configuration's column is the reference
+(`benches/model_read.sp`, words 1 then 2 from the stored state, every bit toggling in the second
+access). model.access_error_pct is the model's read access against that read. The short read
+equals the read bench's access within 0.4 % at every corner:
+
+MODEL_TABLE_PLACEHOLDER
+
+## Controller
+
+| Bench | What it does | Figure |
+|---|---|---|
+| ctrl_bench (`benches/ctrl_bench.sv`) | The controller and the model as the macro wires them, 4000 cycles of seeded traffic (seed 7): reads and writes, sleep requests of one, two and many cycles, accesses launched at j, j+1, in sleep, at k and k+1, resets awake and asleep. A scoreboard holds every access against the event table in the datasheet, Q low in sleep, the words through every sleep, and pre and wl_en never high together | failures |
+| ctrl_reset (`benches/ctrl_reset.sv`) | Eight controllers from an all-X start, reset asserted and released in either clock phase with sleep_req unknown or random, every output sampled after assertion, over the held edges and for ten cycles after release | unknown_outputs |
+| flow (`flow/run.sh`) | `rtl/damrow_ctrl.sv` through the kit's stock OpenROAD flow (ihp-sg13g2, two cores) to a routed block, then setup and hold timed at the slow and at the fast corner, one corner a session, each with a 5 % derate (`set_timing_derate -early 0.95 -late 1.05`). pre, the AND of a rising-edge and a falling-edge flop, is kept as one gate (`flow/keep.tcl`) and checked in the routed design | route_violations and the four slacks |
+
+`tclsh benches/ctrl.tcl bench` (or `reset`) and `make flow` run them by hand.
+
+## Planted faults
+
+Each is a patch that signoff applies to a copy of the project, and each must make its row fail.
+
+| Patch | Slip | Caught by | Effect |
+|---|---|---|---|
+| `tests/faults/bitcell_swapped_ratio.patch` | pull-down and access widths swapped in the bitcell | read_noise_margin | cell ratio below 1 |
+| `tests/faults/bitcell_pullup_length.patch` | the bitcell's pull-ups at the kit's minimum length | write_margin | moves the model's sleep leakage at ff_hot from 251.9 to 423.6 nA (+68 %), with the retention voltage from 661 to 580 mV; the write margin at sf_cold falls to 154.6 mV (30 samples) |
+| `tests/faults/sa_input_pair_width.patch` (`signoff/column.toml`) | one device of the drawn sense amplifier's input pair drawn wider | LVS | the layout no longer matches the schematic |
+| `tests/faults/ctrl_wl_en_armed.patch` | `state == ARMED` dropped from the wl_en assignment, so wl_en falls a cycle early | controller_bench | 1189 failures: every access launched at j is dropped |
+
+The effects were measured by hand, each in a copy of the project with its patch applied: the
+model bench at ff_hot and the write_trip bench at sf_cold with 30 samples
+(`signoff sim signoff/damrow.toml model --corner ff_hot`, `... write_trip --corner sf_cold`), and
+`tclsh benches/ctrl.tcl bench`. Without the patch the same model run gives 251.9 nA and 661 mV
+(`build/runs/model_ff_hot`).
+
 ## Sizing
 
 `make sizing` runs the three searches in `sizing/` and writes their fronts as CSV beside them. The
@@ -152,19 +219,21 @@ where 270 mV would do). Together these make up most of the difference.
 
 ## Commands
 
-On a fresh machine with the image's tools (ngspice 45, Icarus Verilog 13, the IHP kit under
-PDK_ROOT and signoff), two commands do all the set-up:
+On a fresh machine with the image's tools (ngspice 45, Icarus Verilog 13, OpenROAD with its flow
+scripts under FLOW_HOME, the IHP kit under PDK_ROOT and signoff), two commands do all the set-up:
 
 ```
 make function    # builds the netlists and the controller, then the whole-macro function bench at tt
-make test        # the Tcl tests of the search, butterfly, reader, combination, controller and own rules
+make test        # the Tcl tests: search, butterfly, readers, combination, model, decks, controller, own rules
 ```
 
 `make layout` draws the column (Magic, `layout/column.tcl`) into `build/layout/column.gds`,
 `make signoff` runs both sign-offs, `make runtimes` prints the CPU time of each bench and corner
-of the last sign-off, `make crossings` the crossing runs outside CI, `make sizing` the searches and
-`make plots` the datasheet plots and the picture of the column (gnuplot, and KLayout's Python
-module in the interpreter that `PYTHON_EXE` names).
+of the last sign-off, `make flow` takes the controller through OpenROAD, `make crossings` the
+crossing runs and `make pin_timing` the pin setup and hold search, both outside CI, `make sizing`
+the searches, and `make plots` the datasheet plots and the picture of the column. The plots need
+gnuplot, which `make gnuplot` (called by `make plots`) installs from Debian as gnuplot-nox where it
+is missing, and KLayout's Python module in the interpreter that `PYTHON_EXE` names.
 
 signoff is a required tool: the project judges its figures with it and writes no checks of its
 own for what it checks, and only a run whose last line is SIGNOFF PASS is signed off. Beside it,
