@@ -78,6 +78,10 @@ PYTHON_EXE ?= python3
 plots: layout macro_plots
 	tclsh doc/plots.tcl
 	$(PYTHON_EXE) doc/plots/column.py
+	tclsh doc/read_access.tcl $(SIGNOFF_RUN)
+
+# Read access at each corner needs a sign-off of signoff/damrow.toml (make signoff, or CI's)
+SIGNOFF_RUN ?= build/signoff/damrow
 
 # Sleep leakage against temperature and the wake-up waveform, from the named runs under
 # build/plots; a missing run is made again (about 2 CPU-hours for all nine).

@@ -132,27 +132,45 @@ Characteristics
 
 Corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C),
 sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 85 C). Margins are mean minus three sigma of 30
-mismatch samples. Every figure comes from ``signoff run signoff/damrow.toml`` (read access also
-from ``signoff run signoff/column.toml``) in the clean-clone CI run of commit 25a6003, the bench
-named, and is the worst of the corners that its row runs.
+mismatch samples. Unless the Run column says otherwise, a figure comes from ``signoff run
+signoff/damrow.toml`` in the clean-clone CI run of commit 4f7ab97 (CI), from the bench named, and
+is the worst of the corners that its row runs. The view is the netlist behind the figure: the
+whole macro with its 16 columns extracted (extracted), a block on its schematic (schematic), or the
+real-number model with the parameters that the model bench's block runs gave at that corner
+(model).
 
-======================================== ============ ============== ========= ========== =========
-Parameter                                Limit        Value          Corner    Bench      View
-======================================== ============ ============== ========= ========== =========
-Read access, clock edge to valid Q       5 ns max     2.70 ns        ss_cold   read       extracted
-Read noise margin                        100 mV min   119.9 mV       ff_hot    butterfly  schematic
-Write margin (bitline write trip)        200 mV min   247.5 mV       ss_cold   write_trip schematic
-Hold margin at the retention voltage     50 mV min    112.3 mV       fs_hot    hold       schematic
-Sleep leakage                            300 nA max   206.2 nA       ff_hot    sleep      extracted
-Retention voltage in sleep (VDDA)                     691 mV         ff_hot    sleep      extracted
-Wake-up to first valid read              30 ns max    22.7 ns        ss_cold   wake       extracted
-Supply current, 50 MHz, reads and writes 80 uA max    71.0 uA        tt        supply     extracted
-Sense amplifier offset sigma             45 mV max    41.4 mV        ff_hot    offset     schematic
-Bitline split at SAE                     270 mV min   607.7 mV       sf_cold   read       extracted
-Function, write, sleep, wake, read back  0 errors     0              all five  function   extracted
-======================================== ============ ============== ========= ========== =========
+======================================== ============ ========== ======== ========== ========= ====================
+Parameter                                Limit        Value      Corner   Bench      View      Run
+======================================== ============ ========== ======== ========== ========= ====================
+Read access, clock edge to valid Q       5 ns max     2.70 ns    ss_cold  read       extracted CI
+Read access, clock edge to valid Q                    2.57 ns    ss_cold  model      model     CI
+Model against the extracted short read   15 % max     4.95 %     fs_hot   model      model     CI
+Read noise margin                        100 mV min   119.9 mV   ff_hot   butterfly  schematic CI
+Write margin (bitline write trip)        200 mV min   247.5 mV   ss_cold  write_trip schematic CI
+Hold margin at the retention voltage     50 mV min    109.6 mV   fs_hot   hold       schematic CI
+Sleep leakage                            300 nA max   206.2 nA   ff_hot   sleep      extracted CI
+Sleep leakage                                         251.9 nA   ff_hot   model      model     CI
+Retention voltage in sleep (VDDA)                     691 mV     ff_hot   sleep      extracted CI
+Retention voltage in sleep (VDDA)                     661 mV     ff_hot   model      schematic CI (sleep block)
+Wake-up to first valid read              30 ns max    22.7 ns    ss_cold  wake       extracted CI
+Wake-up to first valid read                           22.6 ns    ss_cold  model      model     CI
+Supply current, 50 MHz, reads and writes 80 uA max    71.0 uA    tt       supply     extracted CI
+Sense amplifier offset sigma             45 mV max    41.4 mV    ff_hot   offset     schematic CI
+Bitline split at SAE                     270 mV min   607.7 mV   sf_cold  read       extracted CI
+Function, write, sleep, wake, read back  0 errors     0          all five function   extracted CI
+Pin setup, CE WE A D                     0.5 ns max   0.113 ns   ff_hot   pin_timing extracted make pin_timing
+Pin hold, CE WE A D                      0 ns max     -0.003 ns  ss_cold  pin_timing extracted make pin_timing
+======================================== ============ ========== ======== ========== ========= ====================
 
 The stretch figures are 3.5 ns of access, which is met, and 120 nA of sleep leakage, which is not.
+The model's figures at each corner, and the read access of every view at every corner, are in the
+README's Results and Model sections. The model's sleep leakage is higher than the transistors'
+because it takes HP's off-current with VDDP at ground (20.4 nA) where the macro's VDDP floats, and
+its array sits at 661 mV against 691 mV.
+
+Controller, from the same CI run: ctrl_bench 0 failures, ctrl_reset 0 unknown outputs, and the
+OpenROAD flow routed with 0 violations, setup and hold slack 5.068 and 0.262 ns at the slow corner
+and 5.620 and 0.161 ns at the fast one, each with a 5 % derate.
 
 Area
 ----
@@ -166,7 +184,7 @@ bitcell     3.60 um x 1.63 um            5.87 um2
 
 The bitcells are stepped in mirrored pairs that share the bitline and supply contacts. The column's
 area is the figure ``column.area_um2`` of ``signoff run signoff/column.toml``; the bitcell's is its
-pitch in ``layout/column.tcl``. The periphery is not drawn yet.
+pitch in ``layout/column.tcl``. The periphery is not drawn.
 
 .. image:: column.png
 
@@ -189,3 +207,19 @@ per decision.
 .. image:: butterfly.png
 
 Read and hold butterflies of the chosen cell at fs_hot.
+
+.. image:: read_access.png
+
+Read access at each corner: the schematic column, the extracted column and the model (CI run of
+commit 4f7ab97, and the schematic read runs named in the README).
+
+.. image:: sleep_leakage.png
+
+Sleep leakage of the whole macro at 1.32 V against temperature, ff and tt process (Sleep leakage
+and wake-up note, with its runs).
+
+.. image:: wake.png
+
+Wake-up at ss_cold: SLEEP, WL_EN, PRE and CLK, then VDDA and VDDP, then Q0 and Q1, which rise with
+VDDP before the first read and settle on its word (Sleep leakage and wake-up note).
+

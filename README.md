@@ -58,14 +58,15 @@ wire loads.
 
 The figures come from the whole sign-off, `signoff run signoff/damrow.toml` and
 `signoff run signoff/column.toml` (their tables are `build/signoff/NAME/spec/table.md`), in the
-clean-clone CI run of commit 25a6003 (below, under Commands), whose netlists, benches and layout
-this commit keeps unchanged. The whole-macro benches (function, read, sleep, wake, supply)
-simulate the 16 columns extracted from `layout/column.tcl` (capacitance only) with the periphery as
-schematic with estimated wire loads; signoff's table marks them "on the schematic" because the
-kit cells of the benches (the clock buffer, the pin drivers, the inverters that stand for the
-microcontroller flops' clock pins, and the Q loads) have no layout. The bitcell, sense amplifier and sleep
-header benches (butterfly, write_trip, hold, offset) are on the schematic. A row over several
-corners gives its worst corner.
+clean-clone CI run of commit 4f7ab97 (below, under Commands), whose netlists, benches, model,
+controller and layout this commit keeps unchanged. Both gave SIGNOFF PASS. The whole-macro benches
+(function, read, sleep, wake, supply, and the model bench's short read) simulate the 16 columns
+extracted from `layout/column.tcl` (capacitance only) with the periphery as schematic with
+estimated wire loads; signoff's table marks them "on the schematic" because the kit cells of the
+benches (the clock buffer, the pin drivers, the inverters that stand for the microcontroller
+flops' clock pins, and the Q loads) have no layout. The bitcell, sense amplifier and sleep header
+benches (butterfly, write_trip, hold, offset) are on the schematic. A row over several corners
+gives its worst corner.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
@@ -75,39 +76,57 @@ corners gives its worst corner.
 | read_access_stretch | at most 3.5 ns | 2.70 ns, extracted column | ss_cold | read |
 | read_noise_margin, mean - 3 sigma | at least 100 mV | 119.9 mV, worst of five corners, schematic | ff_hot | butterfly, 30 samples |
 | write_margin, mean - 3 sigma | at least 200 mV | 247.5 mV, worst of five corners, schematic | ss_cold | write_trip, 30 samples |
-| hold_margin, mean - 3 sigma | at least 50 mV | 119.2 mV (ff_hot and ss_cold), schematic | ss_cold | hold, 30 samples |
+| hold_margin, mean - 3 sigma | at least 50 mV | 127.6 mV (234.2 mV at ff_hot), schematic | ss_cold | hold, 30 samples |
 | sleep_leakage | at most 300 nA | 206.2 nA, extracted column | ff_hot | sleep |
 | sleep_readback | 0 bits | 0 bits, extracted column | ff_hot | sleep |
 | sleep_leakage_stretch | at most 120 nA | 206.2 nA, not met | ff_hot | sleep |
 | wake_up | at most 30 ns | 22.7 ns, extracted column | ss_cold | wake |
 | supply_current | at most 80 uA | 71.0 uA, extracted column | tt | supply |
-| model_access | at most 15 % | not built | | |
-| controller_bench, controller_reset, controller_route and the four slack rows | | not built | | |
+| model_access | at most 15 % | 4.95 %, model against the extracted column (3.8 to 4.9 % over the five corners) | fs_hot | model |
+| controller_bench | 0 checks | 0 failed | | ctrl_bench |
+| controller_reset | 0 outputs | 0 unknown | | ctrl_reset |
+| controller_route | 0 violations | 0 | | flow |
+| controller_setup_slow, controller_hold_slow | at least 0 ns | 5.068 ns, 0.262 ns | slow, 5 % derate | flow |
+| controller_setup_fast, controller_hold_fast | at least 0 ns | 5.620 ns, 0.161 ns | fast, 5 % derate | flow |
 | offset_sigma (project row) | at most 45 mV | 41.4 mV, worst of five corners, schematic | ff_hot | offset, 30 samples |
 | split_six_sigma (project row) | at least 270 mV | 607.7 mV, extracted column, worst of five corners | sf_cold | read |
-| hold_margin_fs_hot (project row) | at least 50 mV | 112.3 mV, schematic | fs_hot | hold, 30 samples |
+| hold_margin_fs_hot (project row) | at least 50 mV | 109.6 mV, schematic | fs_hot | hold, 30 samples |
 | column DRC and LVS (`signoff/column.toml`) | clean | clean, drawn layout | | KLayout deck of the kit, Netgen |
 | latchup_tie_distance and the four wide-metal rows (project rows) | 0 violations | 0 each, drawn layout | | rules (`layout/own_rules.tcl`) |
+| planted faults | each caught | 4 of 4 caught (3 in `signoff/damrow.toml`, 1 in `signoff/column.toml`) | | see Planted faults |
+
+The design holds no feedback amplifier and no self-biased block: the clamp is a diode stack that
+its own leakage biases, and the sense amplifier is a clocked latch. No stability or start-up row
+applies.
+
+The hold figures changed with this commit's hold bench, whose butterfly runs without the array
+(`benches/hold.tcl`): the nominal margin is the same (263.84 mV at ff_hot before and after), but
+each sample's cell now takes its mismatch draw in the smaller deck, so the samples are new ones
+(fs_hot 112.3 mV before, 109.6 mV now; ss_cold 119.2 and 127.6 mV). Every other figure of the
+table is the same as in the CI run of commit 25a6003.
 
 Read access at each corner, clock edge to the last Q bit. The schematic column has no wire of its
 own since its ideal bitline loads were taken out, and its bitcells no junction area, so it reads
 faster than the drawn one. The two extracted figures are the same bench on the same extraction and
-differ by up to 0.8 % (0.4 % with the kit flops that launched the pins before): the column's
-subcircuit is the same in both decks, but the periphery reaches ngspice from signoff's netlist in
-one and from the deck's own includes in the other. The cause of the difference was not traced
-further.
+differ by up to 0.8 %: the column's subcircuit is the same in both decks, but the periphery reaches
+ngspice from signoff's netlist in one and from the deck's own includes in the other. The cause of
+the difference was not traced further. The model's figure is `model_access_ns` of the model bench,
+and the short read that it is held against equals the read bench within 0.4 % at every corner.
 
-| Corner | Schematic column | Extracted, `signoff/column.toml` | Extracted, `signoff/damrow.toml` |
-|---|---|---|---|
-| tt | 1.506 ns | 1.605 ns | 1.617 ns |
-| ss_cold | 2.507 ns | 2.682 ns | 2.700 ns |
-| ff_hot | 1.037 ns | 1.098 ns | 1.106 ns |
-| sf_cold | 1.928 ns | 2.048 ns | 2.063 ns |
-| fs_hot | 1.940 ns | 2.079 ns | 2.092 ns |
+| Corner | Schematic column | Extracted, `signoff/column.toml` | Extracted, `signoff/damrow.toml` | Short read of the model bench, extracted | Model |
+|---|---|---|---|---|---|
+| tt | 1.506 ns | 1.605 ns | 1.617 ns | 1.613 ns | 1.544 ns |
+| ss_cold | 2.507 ns | 2.682 ns | 2.700 ns | 2.697 ns | 2.573 ns |
+| ff_hot | 1.037 ns | 1.098 ns | 1.106 ns | 1.103 ns | 1.061 ns |
+| sf_cold | 1.928 ns | 2.048 ns | 2.063 ns | 2.058 ns | 1.966 ns |
+| fs_hot | 1.940 ns | 2.079 ns | 2.092 ns | 2.085 ns | 1.982 ns |
 
 Schematic runs: `signoff sim signoff/damrow.toml read --corner C --schematic --at column_view=0`,
-on the benches of commit 25a6003. Extracted runs: the two sign-offs of that commit's CI, each at
-all five corners.
+on the benches of commit 25a6003 (`build/runs/flops_read_sch_C`), which this commit keeps. The
+other columns: the two sign-offs of the CI run of commit 4f7ab97, each at all five corners.
+`doc/read_access.png` is made from them by `doc/read_access.tcl` (`make plots`).
+
+![Read access at each corner: schematic column, extracted column and model](doc/read_access.png)
 
 The drawn column (`doc/column.png`, made by `doc/plots/column.py` from `build/layout/column.gds`)
 is 3.60 um x 49.28 um, 177.4 um2, and the bitcell 3.60 um x 1.63 um, 5.87 um2, stepped in mirrored
@@ -116,9 +135,9 @@ column.area_um2, and `layout/column.tcl`).
 
 ![The drawn column, bitcells on the left, then precharge, write driver and sense amplifier](doc/column.png)
 
-Only a run whose last line is SIGNOFF PASS is signed off. Today the verdict of
-`signoff/damrow.toml` is SIGNOFF OPEN, and every open item, with its reason, stands in
-`signoff/pending`: the model, the controller's own benches and its flow are still to come.
+Only a run whose last line is SIGNOFF PASS is signed off. Both configurations gave SIGNOFF PASS in
+that CI run. `signoff/pending` holds one item, the stretch sleep leakage (206.2 nA against 120 nA),
+which gates nothing.
 
 ## Model
 
@@ -156,7 +175,22 @@ and a short read of the whole macro on the configuration's column is the referen
 access). model.access_error_pct is the model's read access against that read. The short read
 equals the read bench's access within 0.4 % at every corner:
 
-MODEL_TABLE_PLACEHOLDER
+| Corner | t_clk_wl | t_wl_sae | t_sae_q | Model access | Short read, extracted | Error | Ramp (header, VDDP, bitlines) | Model wake-up | Retention voltage | Model sleep leakage |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.848 ns | 0.264 ns | 0.433 ns | 1.544 ns | 1.613 ns | 4.26 % | 2.16 ns | 21.54 ns | 702 mV | 2.9 nA |
+| ss_cold | 1.370 ns | 0.460 ns | 0.742 ns | 2.573 ns | 2.697 ns | 4.59 % | 2.74 ns | 22.57 ns | 567 mV | 0.04 nA |
+| ff_hot | 0.595 ns | 0.180 ns | 0.286 ns | 1.061 ns | 1.103 ns | 3.77 % | 1.86 ns | 21.06 ns | 661 mV | 251.9 nA |
+| sf_cold | 1.052 ns | 0.351 ns | 0.563 ns | 1.966 ns | 2.058 ns | 4.45 % | 2.23 ns | 21.97 ns | 635 mV | 0.3 nA |
+| fs_hot | 1.106 ns | 0.333 ns | 0.543 ns | 1.982 ns | 2.085 ns | 4.95 % | 2.88 ns | 21.98 ns | 388 mV | 63.3 nA |
+
+Figures of the model bench in the CI run of commit 4f7ab97 (`build/signoff/damrow/spec/model/C/`).
+The model reads 4 to 5 % short at every corner; most of it is the wordline-to-SAE stage, 0.46 ns in
+the block run against 0.52 ns in the whole macro at ss_cold, whose VDDP droops under 16 columns.
+Beside the transistors: wake-up at ss_cold is 22.57 ns in the model and 22.69 ns in the wake bench;
+sleep leakage at ff_hot is 251.9 nA in the model and 206.2 nA in the sleep bench, because the model
+holds VDDP at ground for HP's off-current (20.4 nA) and its array sits at a retention voltage of
+661 mV against the sleep bench's 691 mV. The model wakes in time at every corner: its ramp is at
+most 2.88 ns against the 10 ns half period.
 
 ## Controller
 
@@ -242,33 +276,35 @@ specification asks, and its figures are rows of `signoff/column.toml`.
 
 CI (`.ci/run`) builds everything from source, runs `make test`, then `signoff run` on
 `signoff/damrow.toml` (one and a half slots a core) and `signoff/column.toml` (two slots) side by
-side, and prints the CPU time of each bench and corner. On a clean clone of commit 25a6003 with an
-empty HOME, on this machine's 8 cores, it took 1558 s (26.0 min) and was green: `signoff/column.toml`
-gave SIGNOFF PASS and `signoff/damrow.toml` SIGNOFF OPEN, with only the items of `signoff/pending`
-open. That meets the aim of 30 minutes. The first landing of the extracted column took 2196 s
-(commit e4c5576); the cut since then is in Design review findings (case L-R1) and Design failures.
+side, and prints the CPU time of each bench and corner. On a clean clone of commit 4f7ab97 with an
+empty HOME, on this machine's 8 cores and with nothing else running, it took 1506 s (25.1 min) and
+was green: both configurations gave SIGNOFF PASS, every planted fault was caught, and
+`signoff/pending` printed its one stretch item. That meets the aim of 30 minutes. The first
+landing of the extracted column took 2196 s (commit e4c5576), and commit 25a6003 1558 s; the cuts
+are in Design review findings (case L-R1) and Design failures.
 
-The CPU time of that run, from `doc/runtimes.sh`. Every ngspice run is one thread; while more
-runs were up than there are cores, each run is counted with its share of the cores over its life,
-so these figures are estimates:
+The CPU time of that run, from `doc/runtimes.sh`. Every ngspice run is one thread, and a command
+bench (model, hold, the controller's) counts as one run over its life; while more runs were up
+than there are cores, each run is counted with its share of the cores over its life, so these
+figures are estimates:
 
 | Bench | Runs | CPU-min |
 |---|---|---|
-| function, five corners | 5 | 15.0 to 17.3 each, 79.1 in all |
-| read, five corners, in each configuration | 10 | 4.5 to 6.0 each, 52.1 in all |
-| sleep at ff_hot | 1 | 12.4 |
-| supply at tt | 1 | 10.2 |
-| wake at ss_cold | 1 | 2.6 |
-| hold, 30 samples at ff_hot, ss_cold and fs_hot | 90 | 22.3 |
-| offset, butterfly and write_trip, 30 samples at five corners | 450 | 6.9 |
-| in all | | 185.3 (160.5 for the macro, 24.8 for the column) |
+| function, five corners | 5 | 14.5 to 16.6 each, 76.7 in all |
+| read, five corners, in each configuration | 10 | 4.5 to 5.8 each, 51.1 in all |
+| model, five corners (three block runs, the model in Icarus, a short read) | 5 | 3.3 to 3.7 each, 17.9 in all |
+| sleep at ff_hot | 1 | 12.5 |
+| supply at tt | 1 | 9.6 |
+| wake at ss_cold | 1 | 2.8 |
+| hold, 30 samples at ff_hot, ss_cold and fs_hot | 90 | 7.8 |
+| offset, butterfly and write_trip, 30 samples at five corners | 450 | 8.0 |
+| flow (OpenROAD, two threads), ctrl_bench, ctrl_reset | 3 | 0.9 |
+| in all | | 187.2 (162.4 for the macro, 24.8 for the column) |
 
-Two changes took CI from 2196 s to 1558 s. The microcontroller's 22 kit flops in the whole-macro
-benches, 19 % of the time of the function bench's first 120 ns at tt, became event-driven flops behind kit buffers that change the
-pins no later than the kit flops did. And signoff starts runs in the order of the specification's
-rows, so the sleep and supply runs waited behind 360 mismatch samples and ended the run with the
-other cores idle; the whole macro's sign-off now has 12 slots on the 8 cores, and its long runs
-start early.
+The model bench added 18 CPU-min. The hold bench paid for most of it: its butterfly sweeps had
+solved the 1536 devices of the array again at each of their 330 points, 19 s a sample at ff_hot,
+and now run in a deck of their own on the retention voltage that the first deck finds, 6 s a
+sample (22.3 CPU-min before, 7.8 now).
 
 ## Documents
 
@@ -279,3 +315,8 @@ start early.
 - `doc/device_leakage.rst`: off-current of the sg13_lv devices against W and L.
 - `doc/bitcell_front.png`, `doc/sense_amp_front.png`, `doc/butterfly.png`: the fronts and the read
   and hold butterflies at fs_hot.
+- `doc/datasheet.rst`: pins, timing, the characteristics with the view and run of each figure.
+- `doc/pin_timing.rst`: pin setup and hold at ss_cold and ff_hot (`make pin_timing`).
+- `doc/sleep_wake.rst`, `doc/sleep_leakage.png`, `doc/wake.png`: sleep leakage against temperature
+  at 1.32 V and the wake-up waveform at ss_cold (`make macro_plots`).
+- `doc/read_access.png`: read access at each corner, schematic, extracted and model.
