@@ -83,8 +83,9 @@ An access is launched by the microcontroller's flops at edge n and performed in 
    Q, a read     ==================X=================
 
 The wordline rises t_clk_wl after the clock edge, the sense enable t_wl_sae after the wordline,
-and Q settles t_sae_q after that (model bench at tt: 0.85, 0.26 and 0.43 ns; the extracted macro
-reads 1.62 ns in all). A write cycle moves the bitlines through the write drivers in the same high
+and Q settles t_sae_q after that (at tt, 0.85, 0.26 and 0.43 ns from the model bench's block runs,
+drawn column with schematic periphery; the whole macro with its columns extracted reads 1.62 ns
+in all, read bench; both from the CI run of commit 4f7ab97). A write cycle moves the bitlines through the write drivers in the same high
 phase and leaves Q alone. Q holds the last word read through write and idle cycles.
 
 The controller has fixed latencies, so the microcontroller needs no handshake:
@@ -118,13 +119,16 @@ WL_EN low holds the CE and WE registers clear.
    Q         ==============================\_________ .. _____XXXXXXXXXXX==============
 
 The headers turn on at k, VDDP and the bitlines (held by PRE) come up within the half cycle, and
-the first access, launched at k, is read in cycle k+1: at ss_cold Q is valid 22.7 ns after edge k.
-Q is low in sleep, but from the wake to the first read it is unknown: the SR latches come up with
-VDDP in either state (in the wake bench at ss_cold, Q0 and Q1 both rise about 3 ns after edge k).
+the first access, launched at k, is read in cycle k+1: at ss_cold Q is valid 22.7 ns after edge k
+(wake bench, extracted columns, CI run of commit 4f7ab97). Q is low in sleep, but from the wake to
+the first read it is unknown: the SR latches come up with VDDP in either state (Q0 and Q1 both rise
+about 3 ns after edge k in the wake run at ss_cold behind ``doc/wake.png``, extracted columns,
+``build/plots/wake.ss_cold``).
 
 The controller's reset must be held low across a rising edge of CLK. A shorter pulse while asleep
 can let PRE fall at the next falling edge before VDDP and the bitlines are up, and the first access
-then reads or writes garbage (seen in the model with a 2 ns pulse; ``benches/ctrl_bench.sv`` holds
+then reads or writes garbage (seen in the model, with its default tt parameters of the time, in a
+scratch copy of ``benches/ctrl_bench.sv`` with a 2 ns pulse, a run that was not kept; ``benches/ctrl_bench.sv`` holds
 every reset over one to three rising edges).
 
 Characteristics

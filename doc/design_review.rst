@@ -247,7 +247,8 @@ Cases met while the model, the controller's benches and its flow were built.
        access reads or writes on low bitlines.
      - medium
      - The datasheet asks that reset be held low across a rising edge of CLK, which leaves at
-       least half a period before PRE falls; the wake ramp is 2.2 to 2.7 ns (model bench). The
+       least half a period before PRE falls; the wake ramp is 1.9 to 2.9 ns over the five corners
+       (model bench, CI run of commit 4f7ab97). The
        controller is unchanged.
      - ctrl_bench holds every reset over one to three rising edges; the model marks an access
        after such a short precharge as unknown

@@ -241,3 +241,23 @@ The first pin setup and hold bench checked every readback against the stored sta
 started from, so a write test that wrote its word properly read as a failure. The generator now
 keeps the words that its own program writes, and the expected readback follows them. The two runs
 made at each corner before the fix were thrown away.
+
+The model promised a low Q between a wake and the first read
+------------------------------------------------------------
+
+The first model held Q low from a wake until the first read, and the controller bench checked
+that. The wake waveform at ss_cold (extracted columns, ``build/plots/wake.ss_cold``) showed Q0 and
+Q1 rising about 3 ns after the waking edge, as the SR latches come up with VDDP in either state.
+The model now makes Q unknown from a wake out of sleep, or a reset in sleep, to the next read, and
+the controller bench compares Q again only after that read. Q low in sleep is still checked.
+
+The input delay pair holds back only a falling input
+----------------------------------------------------
+
+The decoder's and data register's comments said that each input reaches its flop after the
+register clock at every corner, so that the pin hold is negative with margin. The pin setup and
+hold search found the hold of D at -0.003 ns and of A at -0.009 ns at ss_cold: the long first
+inverter's weak PMOS delays a falling input, but a rising one reaches the flop 6 to 110 ps before
+the clock, and the negative hold left is the flop's own. The claim of at most 0 ns is met, so the
+circuit was kept; the comments now say what the pair does, and the datasheet gives the figures.
+
