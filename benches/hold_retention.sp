@@ -9,11 +9,13 @@ vbl blsleep 0 0
 * RETENTION SUPPLY
 * The array sits behind the header with every bitline at ground, where the collapsed periphery
 * leaves it, and holds a checkerboard so that both halves of every column leak.
-.include $ROOT/cells/sleep_header.sp
+.include $ROOT/cells/header.sp
+.include $ROOT/cells/clamp.sp
 .include $ROOT/cells/bitcell.sp
 .include $ROOT/cells/array.sp
 .include $ROOT/benches/hold_array.inc
-xheader sleep slp vdd vdda vddp 0 sleep_header
+xheader sleep slp vdd vddp 0 header
+xclamp slp vdd vdda clamp
 cvdda vdda 0 150f
 cvddp vddp 0 1.6p
 

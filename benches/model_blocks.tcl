@@ -38,11 +38,10 @@ lappend d "vpre pre_source 0 0" "xdrive_pre pre pre_source vdd 0 sg13g2_buf_2" \
 
 lappend d "" "* SUPPLY HEADER" \
     "* Awake, so that the periphery sees the header and its decoupling as in the macro" \
-    "vsleep sleep 0 0" "xheader sleep slp vdd vdda vddp 0 sleep_header" \
-    "cvdda vdda 0 120f" "cvddp vddp 0 200f"
+    "vsleep sleep 0 0" "xheader sleep slp vdd vddp 0 header" "xclamp slp vdd vdda clamp"
 
 lappend d "" "* DECODER AND SENSE-ENABLE DELAY"
-foreach block {decoder se_delay sleep_header sense_amp column inv nand2 nand3 nor2 dff} {
+foreach block {decoder se_delay header clamp sense_amp column inv nand2 nand3 nor2 dff} {
     lappend d ".include \$ROOT/cells/$block.sp"
 }
 lappend d "xdecoder clk ce we a0 a1 a2 a3 pre wl_en [wordlines] pre_b wen wlg weqb ckr vdd vddp 0 decoder" \
@@ -111,9 +110,8 @@ lappend d "" "* SUPPLIES AND SLEEP PIN" \
     "* SLEEP falls at 1 ns through the controller's kit buffer, with the forced precharge on." \
     "vdd vdd 0 {vdd}" "vctrl vddc 0 {vdd}" \
     "vsleep sleep_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)" "xdrive_sleep sleep sleep_source vddc 0 sg13g2_buf_2" \
-    "xheader sleep slp vdd vdda vddp 0 sleep_header" \
-    "* Rail wiring, as in cells/damrow.sp" "cvdda vdda 0 120f" "cvddp vddp 0 200f"
-foreach block {sleep_header column inv} {
+    "xheader sleep slp vdd vddp 0 header" "xclamp slp vdd vdda clamp"
+foreach block {header clamp column inv} {
     lappend d ".include \$ROOT/cells/$block.sp"
 }
 lappend d "" "* ARRAY" \

@@ -9,10 +9,12 @@ model blocks: retention voltage and leakage in sleep
 vdd vdd 0 {vdd}
 vsleep sleep 0 {vdd}
 vbl blsleep 0 0
-.include $ROOT/cells/sleep_header.sp
+.include $ROOT/cells/header.sp
+.include $ROOT/cells/clamp.sp
 .include $ROOT/cells/inv.sp
 .include $ROOT/cells/array.sp
-xheader sleep slp vdd vdda_header vperiphery 0 sleep_header
+xheader sleep slp vdd vperiphery 0 header
+xclamp slp vdd vdda_header clamp
 vmeasure_array vdda_header vdda 0
 vperiphery vperiphery 0 0
 .include $ROOT/benches/hold_array.inc

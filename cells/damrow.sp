@@ -4,10 +4,8 @@
 + SLEEP PRE WL_EN VDD VSS
 
 * SUPPLIES
-xheader SLEEP SLP VDD VDDA VDDP VSS sleep_header
-* Rail wiring and the array's NWell to substrate, from the planned floor plan
-cvdda VDDA VSS 120f
-cvddp VDDP VSS 200f
+xheader SLEEP SLP VDD VDDP VSS header
+xclamp SLP VDD VDDA clamp
 
 * DECODE AND TIMING
 xdecoder CLK CE WE A0 A1 A2 A3 PRE WL_EN

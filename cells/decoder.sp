@@ -12,13 +12,8 @@ XNCK1 clock_b CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ; fan-out of 4 into both sec
 XPCK1 clock_b CLK VDDP VDDP sg13_lv_pmos w=1.5u l=0.13u ng=2 ; as XNCK1
 XNCK2 clock clock_b VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2 ; seven register clocks and the PRE_B gate
 XPCK2 clock clock_b VDDP VDDP sg13_lv_pmos w=2.4u l=0.13u ng=2 ; as XNCK2
-XNCK3 ckr_near clock_b VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 ; 16 register clocks and a 40 um line
-XPCK3 ckr_near clock_b VDDP VDDP sg13_lv_pmos w=3.6u l=0.13u ng=3 ; as XNCK3
-* 20 um clock line, 40 um CKR line
-Cclock clock VSS 3.4f
-Cckr1 ckr_near VSS 3.4f
-Rckr ckr_near CKR 80
-Cckr2 CKR VSS 3.4f
+XNCK3 CKR clock_b VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 ; 16 register clocks and a 40 um line
+XPCK3 CKR clock_b VDDP VDDP sg13_lv_pmos w=3.6u l=0.13u ng=3 ; as XNCK3
 
 * WAKE GATING
 XEN1 WL_EN enable_b VDDP VSS inv wn=0.15u wp=0.2u ; minimum, it drives XEN2 only
@@ -26,27 +21,27 @@ XEN2 enable_b enable VDDP VSS inv wn=0.3u wp=0.45u ; gate input of XGNAND and th
 XCLAMPDRV WL_EN clamp VDD VSS inv wn=0.3u wp=0.45u ; on VDD so the clamps hold in sleep, 16 small gates
 
 * INPUT REGISTERS
-* Each input passes two inverters, as the clock does. The long first stage
-* delays a falling input past the register clock, but a rising one reaches
-* the flop 6 to 110 ps before it, so the pin hold of A is only the flop's
-* own: -0.009 ns at ss_cold and -0.032 ns at ff_hot (Pin setup and hold).
-XCED1 CE ce_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; long and weak: its weak PMOS delays a falling input
-XCED2 ce_n ce_late VDDP VSS inv wn=0.3u wp=0.45u ; restores the slow edge of XCED1
+* Each input passes two long, weak inverters, so that an edge of either
+* direction takes one slow PMOS pull-up and one slow NMOS pull-down. A rising
+* input then reaches its flop 125 ps after the register clock at ss_cold and
+* 139 ps after it at ff_hot, a falling one 200 and 183 ps after it.
+XCED1 CE ce_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; long and weak, holds the input past the register clock
+XCED2 ce_n ce_late VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XCED1, so both input edges are slow
 XCEREG ce_late clock enable ce_q ce_qb VDDP VSS dff
 XWED1 WE we_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XCED1
-XWED2 we_n we_late VDDP VSS inv wn=0.3u wp=0.45u ; as XCED2
+XWED2 we_n we_late VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XCED2
 XWEREG we_late clock enable we_q WEQB VDDP VSS dff
 XA0D1 A0 a0_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XCED1
-XA0D2 a0_n a0_late VDDP VSS inv wn=0.3u wp=0.45u ; as XCED2
+XA0D2 a0_n a0_late VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XCED2
 XA0REG a0_late clock VDDP a0_q a0_qb VDDP VSS dff
 XA1D1 A1 a1_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XCED1
-XA1D2 a1_n a1_late VDDP VSS inv wn=0.3u wp=0.45u ; as XCED2
+XA1D2 a1_n a1_late VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XCED2
 XA1REG a1_late clock VDDP a1_q a1_qb VDDP VSS dff
 XA2D1 A2 a2_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XCED1
-XA2D2 a2_n a2_late VDDP VSS inv wn=0.3u wp=0.45u ; as XCED2
+XA2D2 a2_n a2_late VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XCED2
 XA2REG a2_late clock VDDP a2_q a2_qb VDDP VSS dff
 XA3D1 A3 a3_n VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XCED1
-XA3D2 a3_n a3_late VDDP VSS inv wn=0.3u wp=0.45u ; as XCED2
+XA3D2 a3_n a3_late VDDP VSS inv wn=0.15u wp=0.2u l=0.6u ; as XCED2
 XA3REG a3_late clock VDDP a3_q a3_qb VDDP VSS dff
 
 * WL CLOCK
@@ -60,21 +55,14 @@ XREP VDDP clock replica_clear replica_q replica_qb VDDP VSS dff
 * Predecode copy. Its clock input lets the WL clock fall with the clock.
 XRNAND clock replica_q replica_b VDDP VSS nand2
 XRINV replica_b wl_clock VDDP VSS inv wn=0.4u wp=0.6u ; drives the WL clock line and XGNAND
-Cwlclock wl_clock VSS 1.7f
 XGNAND wl_clock ce_q enable wlg_b VDDP VSS nand3 wn=1.2u wp=0.8u ; fast fall starts every WL, sized to XNGATE
-XNGATE wlg_near wlg_b VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2 ; 18 gate inputs and a 40 um line
-XPGATE wlg_near wlg_b VDDP VDDP sg13_lv_pmos w=2.4u l=0.13u ng=2 ; as XNGATE
-Cwlg1 wlg_near VSS 3.4f
-Rwlg wlg_near WLG 80
-Cwlg2 WLG VSS 3.4f
+XNGATE WLG wlg_b VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2 ; 18 gate inputs and a 40 um line
+XPGATE WLG wlg_b VDDP VDDP sg13_lv_pmos w=2.4u l=0.13u ng=2 ; as XNGATE
 
 * WRITE ENABLE
 XWNAND WLG we_q wen_b VDDP VSS nand2 wn=0.6u wp=0.6u ; drives XNWEN and XPWEN
-XNWEN wen_near wen_b VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=2 ; 32 write-driver gates and a 40 um line
-XPWEN wen_near wen_b VDDP VDDP sg13_lv_pmos w=1.8u l=0.13u ng=2 ; as XNWEN
-Cwen1 wen_near VSS 3.4f
-Rwen wen_near WEN 80
-Cwen2 WEN VSS 3.4f
+XNWEN WEN wen_b VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=2 ; 32 write-driver gates and a 40 um line
+XPWEN WEN wen_b VDDP VDDP sg13_lv_pmos w=1.8u l=0.13u ng=2 ; as XNWEN
 
 * PREDECODERS
 XPA0N a1_qb a0_qb pa0_b VDDP VSS nand2
@@ -93,15 +81,6 @@ XPB2N a3_q a2_qb pb2_b VDDP VSS nand2
 XPB2I pb2_b pb2 VDDP VSS inv wn=0.4u wp=0.6u ; as XPA0I
 XPB3N a3_q a2_q pb3_b VDDP VSS nand2
 XPB3I pb3_b pb3 VDDP VSS inv wn=0.4u wp=0.6u ; as XPA0I
-* 40 um predecode lines
-Cpa0 pa0 VSS 6.8f
-Cpa1 pa1 VSS 6.8f
-Cpa2 pa2 VSS 6.8f
-Cpa3 pa3 VSS 6.8f
-Cpb0 pb0 VSS 6.8f
-Cpb1 pb1 VSS 6.8f
-Cpb2 pb2 VSS 6.8f
-Cpb3 pb3 VSS 6.8f
 
 * WORDLINE DRIVERS
 XR0 WLG pb0 pa0 WL0 VDDP VSS wl_row
@@ -138,7 +117,6 @@ XCL12 WL12 clamp VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; as XCL0
 XCL13 WL13 clamp VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; as XCL0
 XCL14 WL14 clamp VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; as XCL0
 XCL15 WL15 clamp VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; as XCL0
-Cclamp clamp VSS 6.8f
 
 * PRECHARGE CONTROL
 * A quarter-scale copy of a WL driver with a quarter of its load, and two
@@ -154,25 +132,18 @@ XDL5 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; as XDL1
 XDL6 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; as XDL1
 XDL7 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; as XDL1
 XDL8 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; as XDL1
-Cdwl dummy_wl VSS 1.7f
 XDD1 dummy_wl dummy_wl_b VDDP VSS inv wn=0.15u wp=0.2u ; minimum, timing only
 XDD2 dummy_wl_b dummy_late VDDP VSS inv wn=0.15u wp=0.2u ; as XDD1
 XHOLD clock dummy_late hold_b VDDP VSS nor2 wn=0.3u wp=0.9u ; wide PMOS for the series pair of the NOR
 XPRE PRE hold_b pre_b_early VDDP VSS nor2 wn=0.3u wp=0.9u ; as XHOLD
 XPRI pre_b_early pre_b_inverse VDDP VSS inv wn=0.3u wp=0.45u ; drives XNPRE and XPPRE
-XNPRE pre_near pre_b_inverse VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=2 ; 48 precharge gates and a 40 um line
-XPPRE pre_near pre_b_inverse VDDP VDDP sg13_lv_pmos w=1.8u l=0.13u ng=2 ; as XNPRE
-Cpre1 pre_near VSS 3.4f
-Rpre pre_near PRE_B 80
-Cpre2 PRE_B VSS 3.4f
+XNPRE PRE_B pre_b_inverse VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=2 ; 48 precharge gates and a 40 um line
+XPPRE PRE_B pre_b_inverse VDDP VDDP sg13_lv_pmos w=1.8u l=0.13u ng=2 ; as XNPRE
 .ends
 
-* One wordline: row gate, driver and 40 um line. Every column connects at WL.
+* One wordline: row gate and driver. Every column connects at WL.
 .subckt wl_row G PB PA WL VDDP VSS
 XNAND G PB PA row_b VDDP VSS nand3
-XNDRV near row_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; falling WL, not timed against access
-XPDRV near row_b VDDP VDDP sg13_lv_pmos w=1.6u l=0.13u ng=2 ; 32 access gates and the 40 um line
-Cnear near VSS 3.4f
-Rline near WL 80
-Cfar WL VSS 3.4f
+XNDRV WL row_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; falling WL, not timed against access
+XPDRV WL row_b VDDP VDDP sg13_lv_pmos w=1.6u l=0.13u ng=2 ; 32 access gates and the 40 um line
 .ends

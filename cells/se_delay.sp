@@ -8,12 +8,8 @@
 
 * READ GATE AND DUMMY WORDLINE
 XREAD WLG WEQB VDDP read_b VDDP VSS nand3
-XNDRV dummy_near read_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; copy of the WL driver
-XPDRV dummy_near read_b VDDP VDDP sg13_lv_pmos w=1.6u l=0.13u ng=2 ; copy of the WL driver
-Cnear dummy_near VSS 3.4f
-Rline dummy_near dummy_wl 80
-Cfar dummy_wl VSS 3.4f
-Ccolumns dummy_wl VSS 39f ; 16 columns x 2.4 fF, the WL wire of the extracted column
+XNDRV dummy_wl read_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; copy of the WL driver
+XPDRV dummy_wl read_b VDDP VDDP sg13_lv_pmos w=1.6u l=0.13u ng=2 ; copy of the WL driver
 XL1 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; cell access device, as in bitcell
 XL2 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; as XL1
 XL3 VSS dummy_wl VSS VSS sg13_lv_nmos w=0.19u l=0.14u ; as XL1
@@ -56,9 +52,6 @@ XPD2 delay delay_b VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u ; drives the SAE gate
 * SAE GATE AND DRIVER
 * WLG and WEQB enter the gate directly, so SAE falls two stages after WLG.
 XGATE WLG WEQB delay sae_b VDDP VSS nand3 wn=1.2u wp=0.6u ; drives the SAE driver gates, 5 um
-XNSAE sae_near sae_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; 21 um of SA gates (16 feet and their reset devices) and a 40 um line
-XPSAE sae_near sae_b VDDP VDDP sg13_lv_pmos w=3u l=0.13u ng=3 ; as XNSAE
-Csae1 sae_near VSS 3.4f
-Rsae sae_near SAE 80
-Csae2 SAE VSS 3.4f
+XNSAE SAE sae_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; 21 um of SA gates (16 feet and their reset devices) and a 40 um line
+XPSAE SAE sae_b VDDP VDDP sg13_lv_pmos w=3u l=0.13u ng=3 ; as XNSAE
 .ends
