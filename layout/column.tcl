@@ -459,9 +459,9 @@ proc sense_amp::pin {name layer x1 d1 x2 d2} {
 proc sense_amp::supplies {} {
     # substrate ties, top, middle and bottom
     foreach {d1 d2} {0.35 0.65  9.83 10.13  16.35 16.65} {
-        rect ptap 0.60 $d1 3.00 $d2
+        rect psd 0.60 $d1 3.00 $d2
         foreach x {0.70 1.04 1.38 1.72 2.06 2.40 2.74} {
-            rect ptapc $x [expr {$d1 + 0.07}] [expr {$x + 0.16}] [expr {$d1 + 0.23}]
+            rect psc $x [expr {$d1 + 0.07}] [expr {$x + 0.16}] [expr {$d1 + 0.23}]
         }
     }
     rect m1 0.12 0.35 3.48 0.65
@@ -472,13 +472,13 @@ proc sense_amp::supplies {} {
     rect m1 3.28 0.35 3.48 16.65
     rect m1 0.12 0.35 0.32 7.00
 
-    # NWells, each with its own ntap strap, joined by the left VDDP rail
+    # NWells, each with its own tie strap, joined by the left VDDP rail
     rect nwell 0.31 4.68 3.29 8.87
     rect nwell 0.31 11.43 3.29 15.09
     foreach {d1 d2} {7.31 7.61  12.93 13.23} {
-        rect ntap 0.62 $d1 2.98 $d2
+        rect nsd 0.62 $d1 2.98 $d2
         foreach x {0.88 1.22 1.56 1.90 2.24 2.58} {
-            rect ntapc $x [expr {$d1 + 0.07}] [expr {$x + 0.16}] [expr {$d1 + 0.23}]
+            rect nsc $x [expr {$d1 + 0.07}] [expr {$x + 0.16}] [expr {$d1 + 0.23}]
         }
         rect m1 0.12 $d1 3.10 $d2
     }
