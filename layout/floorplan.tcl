@@ -5,7 +5,7 @@
 namespace eval floorplan {
     variable pitch 3.6              ;# column pitch, also the grid of the supply tracks
     variable columns 16
-    variable decoder_pitches 4      ;# the decoder strip, left of column 0
+    variable decoder_pitches 5      ;# the decoder strip, left of column 0
     variable channel 2.4            ;# right of column 15: SAE spur, SLP spine and the clamp
 
     # Rows from the bottom edge

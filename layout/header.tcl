@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 source [file join [file dirname [file normalize [info script]]] floorplan.tcl]
 
 namespace eval header {
-    variable width 74.4
+    variable width [floorplan::width]
     variable height 5.42
 
     # Metal3 lines, bottom to top, as {y1 y2}
@@ -216,15 +216,17 @@ proc header::lines {} {
     variable buffer_x
     variable hp_x
 
-    r m3 0.20 [lindex $vss_low 0] 74.20 [lindex $vss_low 1]
-    r m3 0.20 [lindex $vddp 0] 74.20 [lindex $vddp 1]
-    r m3 0.20 [lindex $vss_high 0] 74.20 [lindex $vss_high 1]
+    set right [expr {$width - 0.20}]
+    set slp [expr {[floorplan::channel_x] + 0.30}]
+    r m3 0.20 [lindex $vss_low 0] $right [lindex $vss_low 1]
+    r m3 0.20 [lindex $vddp 0] $right [lindex $vddp 1]
+    r m3 0.20 [lindex $vss_high 0] $right [lindex $vss_high 1]
     r m3 10.90 [lindex $vdd 0] [expr {$hp_x + 8.10}] [lindex $vdd 1]
     r m3 11.45 [lindex $sleep 0] [expr {$buffer_x + 0.35}] [lindex $sleep 1]
-    r m3 [expr {$buffer_x + 1.61}] [lindex $sleep 0] 72.60 [lindex $sleep 1]
+    r m3 [expr {$buffer_x + 1.61}] [lindex $sleep 0] [expr {$slp + 0.30}] [lindex $sleep 1]
 
     # VSS and VDDP tracks of every pitch
-    for {set k 0} {$k < 20} {incr k} {
+    for {set k 0} {$k < $floorplan::decoder_pitches + $floorplan::columns} {incr k} {
         lassign [track VSS $k] x1 x2
         set x [expr {($x1 + $x2) / 2}]
         r m4 $x1 0 $x2 $height
@@ -245,14 +247,15 @@ proc header::lines {} {
     # SLEEP in from the bottom edge, SLP out at the top edge
     r m4 11.48 0 11.72 1.25
     via3 11.60 1.05
-    r m4 72.30 0.85 72.54 $height
-    via3 72.42 1.05
+    r m4 $slp 0.85 [expr {$slp + 0.24}] $height
+    via3 [expr {$slp + 0.12}] 1.05
 }
 
 proc header::build {} {
     variable width
     variable height
     variable decaps
+    set slp [expr {[floorplan::channel_x] + 0.30}]
     draw::cell header $width $height {
         foreach segment $decaps {
             header::decap {*}$segment
@@ -262,7 +265,7 @@ proc header::build {} {
         header::lines
 
         draw::pin SLEEP m4 11.48 0 11.72 0.30
-        draw::pin SLP m4 72.30 [expr {$height - 0.30}] 72.54 $height
+        draw::pin SLP m4 $slp [expr {$height - 0.30}] [expr {$slp + 0.24}] $height
         draw::pin VDD m4 11.00 0 11.24 0.30
         draw::pin VDDP m4 2.00 [expr {$height - 0.30}] 2.38 $height
         draw::pin VSS m4 1.20 0 1.58 0.30
