@@ -10,7 +10,7 @@ SA_POPULATION := 16
 SA_GENERATIONS := 10
 WORKERS ?= 6
 
-MACRO_BENCHES := $(addprefix benches/,$(addsuffix .sp,function read macro_read sleep wake macro_wake supply \
+MACRO_BENCHES := $(addprefix benches/,$(addsuffix .sp,function read macro_read sleep wake macro_wake supply macro_short_read \
     model_read))
 MODEL_BLOCKS := benches/model_timing.sp benches/model_wake.sp
 GENERATED := cells/array.sp benches/ioff.sp benches/hold_array.inc benches/macro_state.inc $(MACRO_BENCHES) \

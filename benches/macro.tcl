@@ -306,6 +306,8 @@ lappend measures "let wake_ns = 1e9 * (valid - wake_edge)" \
 set measures [lsearch -all -inline -not -exact $measures "echo \"first_read_errors = \$&first_read_errors\""]
 deck wake "whole macro: wake-up from the settled sleep state to the first valid read" asleep \
     {{1 read 1} {2 read 2}} 3 {0} 1n $measures
+deck macro_wake "whole macro, flat extracted: wake-up from the settled sleep state to the first valid read" \
+    asleep {{1 read 1} {2 read 2}} 3 {0} 1n $measures 2
 
 # Supply: alternating writes and reads of one word, every bit toggling each cycle.
 set accesses {}
@@ -335,3 +337,5 @@ lappend measures \
     "echo \"enable_ns = \$&enable_ns\""
 deck model_read "whole macro: short read, the model's reference" reset {{0 read 1} {1 read 2}} 2 \
     {} 1n $measures
+deck macro_short_read "whole macro, flat extracted: short read" reset {{0 read 1} {1 read 2}} 2 \
+    {} 1n $measures 2

@@ -16,53 +16,88 @@ proc ns {t} { format %.2fn $t }
 proc word {r} { expr {$r * 0x1111} }
 
 # TESTS
-# One test a cycle, each with its own words so that a failing test leaves the others' words
-# alone. A cycle is {op address data test}, where test is {group kind wrong}: the moved group
-# holds the wrong value before the edge (setup) or after it (hold) until the falling edge.
-# Reads ahead of the CE tests leave Q at another word, so an access that never happens shows.
-set cycles {
-    {read 11 0 {}}
-    {read 4 0 {ce setup 0}}
-    {read 11 0 {}}
-    {read 4 0 {ce hold 0}}
-    {write 7 0x8888 {we setup 0}}
-    {read 7 0 {}}
-    {write 8 0x7777 {we hold 0}}
-    {read 8 0 {}}
-    {write 9 0x6666 {d setup 0x9999}}
-    {read 9 0 {}}
-    {write 6 0x9999 {d hold 0x6666}}
-    {read 6 0 {}}
-    {read 1 0 {a setup 14}}
-    {read 2 0 {a hold 13}}
-}
-
-# The first pin of a group is the one timed. A read is checked in its own cycle, a write by the
-# read after it, against the words as the program leaves them.
+# One deck for each pin group, so the four searches of a corner run side by side. A cycle is
+# {op address data test}, where test is {kind direction wrong}: the group holds the wrong value
+# before the edge (setup) or after it (hold) until the falling edge, and direction says how the
+# group's first pin moves at the offset. Each kind is run in both directions, with every pin of
+# the group moving the other way in the second test, so each pin is moved rising and falling for
+# setup and for hold. A write, or a read that a wrong WE could turn into a write, is checked by
+# the read after it (next).
 set groups {ce {ce} we {we} a {a0 a1 a2 a3} d {d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15}}
-set tests {}
-set expected {}
-set memory {}
-for {set r 0} {$r < 16} {incr r} { dict set memory $r [word $r] }
-set n 0
-foreach cycle $cycles {
-    incr n
-    lassign $cycle op address data test
-    if {$op eq "read"} { dict set expected $n [dict get $memory $address] }
-    if {$op eq "write"} { dict set memory $address $data }
-    if {$test eq ""} continue
-    lassign $test group kind wrong
-    set check $n
-    if {$op eq "write"} { set check [expr {$n + 1}] }
-    lappend tests [dict create name ${group}_$kind group $group kind $kind wrong $wrong \
-        cycle $n check $check]
-}
-foreach test $tests {
-    if {![dict exists $expected [dict get $test check]]} {
-        error "test [dict get $test name] is checked in cycle [dict get $test check], which reads nothing"
+set programs {
+    ce {
+        {read 11 0 {} {}}
+        {read 4 0 {setup rise 0} {}}
+        {read 11 0 {} {}}
+        {read 4 0 {hold fall 0} {}}
+        {idle 7 0 {setup fall 1} {}}
+        {idle 8 0 {hold rise 1} {}}
+        {read 11 0 {} {}}
+    }
+    we {
+        {read 11 0 {} {}}
+        {write 7 0x8888 {setup rise 0} next}
+        {read 7 0 {} {}}
+        {write 8 0x7777 {hold fall 0} next}
+        {read 8 0 {} {}}
+        {read 9 0x6666 {setup fall 1} next}
+        {read 9 0 {} {}}
+        {read 6 0x9999 {hold rise 1} next}
+        {read 6 0 {} {}}
+    }
+    a {
+        {read 11 0 {} {}}
+        {read 1 0 {setup rise 14} {}}
+        {read 2 0 {hold rise 13} {}}
+        {read 14 0 {setup fall 1} {}}
+        {read 13 0 {hold fall 2} {}}
+    }
+    d {
+        {read 11 0 {} {}}
+        {write 9 0x6666 {setup fall 0x9999} next}
+        {read 9 0 {} {}}
+        {write 6 0x9999 {hold fall 0x6666} next}
+        {read 6 0 {} {}}
+        {write 5 0x9999 {setup rise 0x6666} next}
+        {read 5 0 {} {}}
+        {write 10 0x6666 {hold rise 0x9999} next}
+        {read 10 0 {} {}}
     }
 }
-set last [llength $cycles]
+
+# Expected words by cycle, from the memory as each program leaves it. An idle test checks that
+# Q still holds the last word read.
+proc plan {group} {
+    set cycles [dict get $::programs $group]
+    set memory {}
+    for {set r 0} {$r < 16} {incr r} { dict set memory $r [word $r] }
+    set expected {}
+    set tests {}
+    set last_read ""
+    set n 0
+    foreach cycle $cycles {
+        incr n
+        lassign $cycle op address data test check
+        if {$op eq "read"} {
+            set last_read [dict get $memory $address]
+            dict set expected $n $last_read
+        }
+        if {$op eq "write"} { dict set memory $address $data }
+        if {$op eq "idle"} { dict set expected $n $last_read }
+        if {$test eq ""} continue
+        lassign $test kind direction wrong
+        set check [expr {$check eq "next" ? $n + 1 : $n}]
+        lappend tests [dict create name ${group}_${kind}_$direction group $group kind $kind \
+            direction $direction wrong $wrong cycle $n check $check]
+    }
+    foreach test $tests {
+        set check [dict get $test check]
+        if {![dict exists $expected $check] || [dict get $expected $check] eq ""} {
+            error "test [dict get $test name] is checked in cycle $check, which reads nothing"
+        }
+    }
+    return [list $cycles $tests $expected]
+}
 
 # Value of a pin in cycle n as registered at its rising edge
 proc level {pin n} {
@@ -132,12 +167,12 @@ proc source {pin} {
 # STORED STATE
 # As benches/state.tcl: only the low node of each cell is held at ground, since the operating
 # point's gmin stepping drops nodesets.
-proc low_nodes {separator} {
+proc low_nodes {pattern} {
     set lines {}
     for {set r 0} {$r < 16} {incr r} {
         for {set c 0} {$c < 16} {incr c} {
             set low [expr {([word $r] >> $c) & 1 ? "qb" : "q"}]
-            lappend lines "+ v(xmacro.xcol$c.xcell$r$separator$low)=0"
+            lappend lines "+ v(xmacro.[string map [list @c $c @r $r] $pattern]$low)=0"
         }
     }
     return ".ic\n[join $lines \n]"
@@ -170,77 +205,87 @@ proc check_lines {test} {
 }
 
 # DECK
-set d [list "whole macro: setup and hold of CE, WE, A and D at the pins" \
-    "* generated by benches/pin_timing.tcl; do not edit" ".option method=trap reltol=1e-4"]
+proc write_deck {group} {
+    global period first_edge edge out
+    lassign [plan $group] ::cycles ::tests ::expected
+    set ::last [llength $::cycles]
 
-lappend d "" "* OFFSETS" "* ns from the CLK pin's rising edge, as set by char/pin_timing.tcl"
-foreach test $tests {
-    lappend d ".param [dict get $test name]=1"
+    set d [list "whole macro: setup and hold of [string toupper $group] at the pins, both edges" \
+        "* generated by benches/pin_timing.tcl; do not edit" ".option method=trap reltol=1e-4"]
+
+    lappend d "" "* OFFSETS" "* ns from the CLK pin's rising edge, as set by char/pin_timing.tcl"
+    foreach test $::tests {
+        lappend d ".param [dict get $test name]=1"
+    }
+
+    lappend d "" "* SUPPLIES" "vdd vdd 0 {vdd}" "vmcu mcu 0 {vdd}" "vctrl vddc 0 {vdd}"
+
+    lappend d "" "* CLOCK" \
+        "vclock clock_source 0 pulse(0 {vdd} [ns $first_edge] [ns $edge] [ns $edge] [ns [expr {$period / 2 - $edge}]] [ns $period])" \
+        "xclock clk clock_source mcu 0 sg13g2_buf_4" \
+        "* Clock pins of the microcontroller's 22 flops, as in the whole-macro benches"
+    set pins {ce we a0 a1 a2 a3}
+    for {set c 0} {$c < 16} {incr c} { lappend pins d$c }
+    foreach pin $pins {
+        lappend d "xclock_load_$pin clock_load_$pin clk mcu 0 sg13g2_inv_1"
+    }
+
+    lappend d "" "* PIN DRIVERS" \
+        "* Each pin is driven by a kit buffer from a source with 100 ps edges, as the benches' flops" \
+        "* drive theirs. The measured offsets are taken at the pins themselves."
+    foreach pin $pins {
+        lappend d [source $pin] "xdrive_$pin $pin ${pin}_source mcu 0 sg13g2_buf_1"
+    }
+    lappend d "vsleep_req sleep_req_source 0 0" "xdrive_sleep_req sleep_req sleep_req_source mcu 0 sg13g2_buf_1"
+
+    lappend d "" "* CONTROLLER" ".include \$ROOT/benches/ctrl_cosim.inc" \
+        "vreset rst_n 0 pwl(0 0 [ns 5] 0 [ns [expr {5 + $edge}]] {vdd})" \
+        "xcontrol clk rst_n sleep_req sleep pre wl_en vddc 0 ctrl_cosim"
+
+    lappend d "" "* MACRO"
+    foreach block {damrow decoder se_delay header clamp data_register inv nand2 nand3 nor2 dff} {
+        lappend d ".include \$ROOT/cells/$block.sp"
+    }
+    set q {}
+    set dpins {}
+    for {set c 0} {$c < 16} {incr c} { lappend q q$c; lappend dpins d$c }
+    lappend d "xmacro clk ce we a0 a1 a2 a3 $dpins $q sleep pre wl_en vdd 0 damrow" \
+        "* Stored pattern: word r holds r in every nibble. cell_names picks the storage nodes' names:" \
+        "* 2 for the flat extracted macro, 1 for an extracted column, 0 for the schematic." \
+        ".param cell_names=2" \
+        ".include \$ROOT/build/pin_timing/state.inc"
+
+    lappend d "" "* Q LOADS" "* 30 um of wire at 0.17 fF/um and one kit cell input each"
+    for {set c 0} {$c < 16} {incr c} {
+        lappend d "cq$c q$c 0 5.1f" "xload$c load$c q$c mcu 0 sg13g2_inv_1"
+    }
+
+    set measures {}
+    foreach test $::tests { lappend measures {*}[check_lines $test] }
+    set saved [list v(clk) v([lindex [dict get $::groups $group] 0])]
+    for {set c 0} {$c < 16} {incr c} { lappend saved v(q$c) }
+    lappend d "" ".option klu" ".control" "set noaskquit" "save [join $saved]" \
+        "tran 10p [ns [expr {[rise $::last] + $period / 2}]] 0 1n" "let half = @vdd\[dc\] / 2" \
+        {*}$measures ".endc" ".end"
+
+    set channel [open [file join $out $group.sp] w]
+    puts $channel [join $d \n]
+    close $channel
+
+    # The test list, for char/pin_timing.tcl
+    set channel [open [file join $out $group.tests] w]
+    foreach test $::tests {
+        puts $channel "[dict get $test name] [dict get $test kind] [dict get $test cycle]"
+    }
+    close $channel
 }
-
-lappend d "" "* SUPPLIES" "vdd vdd 0 {vdd}" "vmcu mcu 0 {vdd}" "vctrl vddc 0 {vdd}"
-
-lappend d "" "* CLOCK" \
-    "vclock clock_source 0 pulse(0 {vdd} [ns $first_edge] [ns $edge] [ns $edge] [ns [expr {$period / 2 - $edge}]] [ns $period])" \
-    "xclock clk clock_source mcu 0 sg13g2_buf_4" \
-    "* Clock pins of the microcontroller's 22 flops, as in the whole-macro benches"
-set pins {ce we a0 a1 a2 a3}
-for {set c 0} {$c < 16} {incr c} { lappend pins d$c }
-foreach pin $pins {
-    lappend d "xclock_load_$pin clock_load_$pin clk mcu 0 sg13g2_inv_1"
-}
-
-lappend d "" "* PIN DRIVERS" \
-    "* Each pin is driven by a kit buffer from a source with 100 ps edges, as the benches' flops" \
-    "* drive theirs. The measured offsets are taken at the pins themselves."
-foreach pin $pins {
-    lappend d [source $pin] "xdrive_$pin $pin ${pin}_source mcu 0 sg13g2_buf_1"
-}
-lappend d "vsleep_req sleep_req_source 0 0" "xdrive_sleep_req sleep_req sleep_req_source mcu 0 sg13g2_buf_1"
-
-lappend d "" "* CONTROLLER" ".include \$ROOT/benches/ctrl_cosim.inc" \
-    "vreset rst_n 0 pwl(0 0 [ns 5] 0 [ns [expr {5 + $edge}]] {vdd})" \
-    "xcontrol clk rst_n sleep_req sleep pre wl_en vddc 0 ctrl_cosim"
-
-lappend d "" "* MACRO"
-foreach block {damrow decoder se_delay sleep_header data_register inv nand2 nand3 nor2 dff} {
-    lappend d ".include \$ROOT/cells/$block.sp"
-}
-set q {}
-set dpins {}
-for {set c 0} {$c < 16} {incr c} { lappend q q$c; lappend dpins d$c }
-lappend d "xmacro clk ce we a0 a1 a2 a3 $dpins $q sleep pre wl_en vdd 0 damrow" \
-    "* Stored pattern: word r holds r in every nibble. column_view is 1 for the extracted column" \
-    "* and 0 for a run with --schematic, which passes --at column_view=0." \
-    ".param column_view=1" ".param extracted_names={column_view}" \
-    ".include \$ROOT/build/pin_timing/state.inc"
-
-lappend d "" "* Q LOADS" "* 30 um of wire at 0.17 fF/um and one kit cell input each"
-for {set c 0} {$c < 16} {incr c} {
-    lappend d "cq$c q$c 0 5.1f" "xload$c load$c q$c mcu 0 sg13g2_inv_1"
-}
-
-set measures {}
-foreach test $tests { lappend measures {*}[check_lines $test] }
-set saved [list v(clk) v(ce) v(we) v(a0) v(d0)]
-for {set c 0} {$c < 16} {incr c} { lappend saved v(q$c) }
-lappend d "" ".option klu" ".control" "set noaskquit" "save [join $saved]" \
-    "tran 10p [ns [expr {[rise $last] + $period / 2}]] 0 1n" "let half = @vdd\[dc\] / 2" \
-    {*}$measures ".endc" ".end"
 
 file mkdir $out
-set channel [open [file join $out pin_timing.sp] w]
-puts $channel [join $d \n]
-close $channel
+foreach group [dict keys $groups] {
+    write_deck $group
+}
 
 set channel [open [file join $out state.inc] w]
 puts $channel "* generated by benches/pin_timing.tcl; do not edit"
-puts $channel ".if (extracted_names == 1)\n[low_nodes _]\n.else\n[low_nodes .]\n.endif"
-close $channel
-
-# The test list, for char/pin_timing.tcl
-set channel [open [file join $out tests.txt] w]
-foreach test $tests {
-    puts $channel "[dict get $test name] [dict get $test kind] [dict get $test cycle]"
-}
+puts $channel ".if (cell_names == 2)\n[low_nodes xcol@c_xcell@r_]\n.elseif (cell_names == 1)\n[low_nodes xcol@c.xcell@r_]\n.else\n[low_nodes xcol@c.xcell@r.]\n.endif"
 close $channel

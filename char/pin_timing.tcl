@@ -3,6 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set config char/macro.toml
 set deck_dir [file join $root build pin_timing]
+set groups {ce we a d}
 
 # Offsets in ns from the CLK pin. Each bracket is 1.28 ns wide, so six halvings end 20 ps apart.
 set brackets {
@@ -31,9 +32,9 @@ proc spit {path text} {
     close $channel
 }
 
-proc tests {} {
+proc tests {group} {
     global deck_dir
-    set path [file join $deck_dir tests.txt]
+    set path [file join $deck_dir $group.tests]
     if {![file isfile $path]} { fail "$path is missing (tclsh benches/pin_timing.tcl writes it)" }
     set tests {}
     foreach line [split [string trim [slurp $path]] \n] {
@@ -46,16 +47,16 @@ proc tests {} {
 # RUNS
 # A run is reused when its folder holds a complete log for the same offsets, so an interrupted
 # search resumes where it stopped.
-proc simulate {corner index offsets} {
+proc simulate {corner group index offsets} {
     global root config
-    set folder [file join build pin_timing $corner run$index]
+    set folder [file join build pin_timing $corner $group run$index]
     set wanted [join [lmap {name value} $offsets { format "%s=%.4f" $name $value }] " "]
-    set command [list signoff sim $config pin_timing --corner $corner --samples 0 -j 1 --out $folder]
+    set command [list signoff sim $config pin_$group --corner $corner --samples 0 -j 1 --out $folder]
     foreach {name value} $offsets { lappend command --at [format "%s=%.4f" $name $value] }
 
     set stamp $folder.offsets
     set reuse [expr {[file isfile $stamp] && [string trim [slurp $stamp]] eq $wanted}]
-    if {$reuse && ![catch {figures $folder $offsets} figures]} {
+    if {$reuse && ![catch {figures $folder $group $offsets} figures]} {
         puts "$corner run$index: reused $folder"
         return $figures
     }
@@ -64,13 +65,13 @@ proc simulate {corner index offsets} {
     puts "$corner run$index: [join $command]"
     set status [catch {exec {*}$command > $folder.log 2>@1} message]
     if {$status} { fail "$corner run$index failed ($message); see $folder.log" }
-    if {[catch {figures $folder $offsets} figures]} { fail "$corner run$index: $figures" }
+    if {[catch {figures $folder $group $offsets} figures]} { fail "$corner run$index: $figures" }
     spit $stamp $wanted\n
     return $figures
 }
 
-proc figures {folder offsets} {
-    set logs [glob -nocomplain -directory [file join $folder spec pin_timing] */run.log]
+proc figures {folder group offsets} {
+    set logs [glob -nocomplain -directory [file join $folder spec pin_$group] */run.log]
     if {[llength $logs] != 1} { error "$folder holds [llength $logs] run logs, not one" }
     set log [slurp [lindex $logs 0]]
     set figures {}
@@ -90,16 +91,17 @@ proc figures {folder offsets} {
 # Every test takes its own step in each run: confirm the passing end, confirm the failing end,
 # then halve. A test moves its end outwards when it does not behave, at most $extensions times.
 # A test that has finished sits at its passing offset, where its access is clean.
-proc search {corner} {
+proc search {corner group} {
     global brackets halvings extensions max_runs deck_dir
     set state {}
-    foreach {name kind} [tests] {
+    foreach {name kind} [tests $group] {
         set bracket [dict get $brackets $kind]
         dict set state $name [dict create kind $kind phase pass moves 0 halved 0 \
             pass [dict get $bracket pass] fail [dict get $bracket fail] \
             width [expr {[dict get $bracket pass] - [dict get $bracket fail]}]]
     }
-    file mkdir [file join $deck_dir $corner]
+    set results [file join $deck_dir $corner $group]
+    file mkdir $results
     set history {}
 
     for {set index 0} {$index < $max_runs} {incr index} {
@@ -120,8 +122,8 @@ proc search {corner} {
         }
         if {!$busy} break
 
-        set figures [simulate $corner $index $offsets]
-        set folder [file join build pin_timing $corner run$index]
+        set figures [simulate $corner $group $index $offsets]
+        set folder [file join build pin_timing $corner $group run$index]
         dict for {name test} $state {
             set value [dict get $test probe]
             set errors [dict get $figures ${name}_errors]
@@ -172,7 +174,7 @@ proc search {corner} {
             }
             dict set state $name $test
         }
-        spit [file join $deck_dir $corner history.txt] [join $history \n]\n
+        spit [file join $results history.txt] [join $history \n]\n
     }
 
     dict for {name test} $state {
@@ -184,7 +186,7 @@ proc search {corner} {
             [format %.3f [dict get $test pass_ns]] [dict get $test pass_run] \
             [format %.3f [dict get $test fail_ns]] [dict get $test fail_run]]
     }
-    spit [file join $deck_dir $corner result.txt] [join $lines \n]\n
+    spit [file join $results result.txt] [join $lines \n]\n
     puts [join $history \n]
 }
 
@@ -192,28 +194,30 @@ proc search {corner} {
 # Setup or hold of each pin group at each corner: the offset at the pin in the last passing run,
 # and in the failing run 20 ps beyond it.
 proc table {corners} {
-    global deck_dir
+    global deck_dir groups
+    set format "%-8s %-14s %-6s %8s %8s  %s  %s"
     set rows {}
     foreach corner $corners {
-        set path [file join $deck_dir $corner result.txt]
-        if {![file isfile $path]} { fail "$path is missing (tclsh char/pin_timing.tcl $corner)" }
-        foreach line [split [string trim [slurp $path]] \n] {
-            if {[llength $line] != 6} { fail "$path: unreadable line '$line'" }
-            lassign $line name kind pass_ns pass_run fail_ns fail_run
-            lappend rows [format "%-8s %-9s %-6s %8s %8s  %s  %s" $corner $name $kind $pass_ns $fail_ns \
-                $pass_run $fail_run]
+        foreach group $groups {
+            set path [file join $deck_dir $corner $group result.txt]
+            if {![file isfile $path]} { fail "$path is missing (tclsh char/pin_timing.tcl $corner $group)" }
+            foreach line [split [string trim [slurp $path]] \n] {
+                if {[llength $line] != 6} { fail "$path: unreadable line '$line'" }
+                lassign $line name kind pass_ns pass_run fail_ns fail_run
+                lappend rows [format $format $corner $name $kind $pass_ns $fail_ns $pass_run $fail_run]
+            }
         }
     }
-    puts [format "%-8s %-9s %-6s %8s %8s  %s  %s" corner test kind pass_ns fail_ns pass_run fail_run]
+    puts [format $format corner test kind pass_ns fail_ns pass_run fail_run]
     puts [join $rows \n]
 }
 
 cd $root
 if {[lindex $argv 0] eq "--table"} {
     table [lrange $argv 1 end]
-} elseif {[llength $argv] == 1} {
-    search [lindex $argv 0]
+} elseif {[llength $argv] == 2 && [lindex $argv 1] in $groups} {
+    search {*}$argv
 } else {
-    puts stderr "usage: tclsh char/pin_timing.tcl CORNER | --table CORNER..."
+    puts stderr "usage: tclsh char/pin_timing.tcl CORNER GROUP | --table CORNER...   (GROUP: $groups)"
     exit 2
 }

@@ -537,7 +537,10 @@ proc gates::nand3_single {name wn wp} {
 # the middle: one clock crosses between the two rows on a poly jog under the strap, ckb reaches
 # the other halves on the outer tracks L and R. Outputs that only drive gates join their NMOS
 # and PMOS through poly (their gate row or a crossing in a diffusion break), which leaves the
-# middle free for the vertical Metal1 of CK, RB, m, mb and sb.
+# middle free for the vertical Metal1 of CK, RB, m, mb and sb. sb joins its drains on a Metal1
+# strap instead, well below the Q strap, since it also runs down to the keeper.
+# ckb, s and sb carry most of the flop's wire load, so their tracks are minimum width and kept
+# away from the rails and from each other wherever the rows allow.
 proc gates::dff {} {
     variable made
     variable track
@@ -591,13 +594,12 @@ proc gates::dff {} {
     set k [expr {$ysk1 + 0.22}]
     set ys [expr {$k + 0.13 + 0.22}]
     set k1 [expr {$ys + 0.22}]
-    set rm [expr {$k1 + 0.13 + 0.19}]
+    set rm [expr {$k1 + 0.13 + 0.30}]                      ;# 0.23 of PSI2's extra width past its gate
     set yv4 [expr {$rm + 0.13 + 0.19}]
     set o1 [expr {$yv4 + 0.27}]
     # outputs
     set ysb [expr {$o1 + 0.13 + 0.22}]
-    set x3 [expr {$ysb + 0.15 + 0.22}]
-    set yq [expr {$x3 + 0.24 + 0.15}]
+    set yq [expr {$ysb + 0.65}]                             ;# sb strap and NQ/PQ jog tap between
     set o2 [expr {$yq + 0.22}]
     set yv5 [expr {$o2 + 0.13 + 0.19}]
     set o3 [expr {$yv5 + 0.19}]
@@ -666,12 +668,12 @@ proc gates::dff {} {
         }
 
         # CLOCK AND CLEAR INVERTERS
-        region n [expr {$x1 + 0.22}] $ci 0 0.5 [list [list $a $yck]]
-        region p [expr {$x1 + 0.22}] $ci 0 0.3 [list [list $e $yck]]
-        channel n $ci [expr {$ci + 0.13}] 0.5
-        channel p $ci [expr {$ci + 0.13}] 0.3
-        region n [expr {$ci + 0.13}] $ri 0.5 0.15 [list [list $rn $yv2]]
-        region p [expr {$ci + 0.13}] $ri 0.3 0.15 [list [list $rp $yv2]]
+        region n [expr {$x1 + 0.22}] $ci 0 0.8 [list [list $a $yck]]
+        region p [expr {$x1 + 0.22}] $ci 0 0.45 [list [list $e $yck]]
+        channel n $ci [expr {$ci + 0.13}] 0.8
+        channel p $ci [expr {$ci + 0.13}] 0.45
+        region n [expr {$ci + 0.13}] $ri 0.8 0.15 [list [list $rn $yv2]]
+        region p [expr {$ci + 0.13}] $ri 0.45 0.15 [list [list $rp $yv2]]
         channel n $ri [expr {$ri + 0.13}] 0.15
         channel p $ri [expr {$ri + 0.13}] 0.15
         region n [expr {$ri + 0.13}] [expr {$yrb + 0.15}] 0.15 0 [list [list $a $yrb]]
@@ -701,21 +703,21 @@ proc gates::dff {} {
         region p [expr {$rs + 0.13}] $k 0.15 0.15 {}
         channel n $k [expr {$k + 0.13}] 0.15
         channel p $k [expr {$k + 0.13}] 0.15
-        region n [expr {$k + 0.13}] $k1 0.15 0.4 [list [list $a $ys]]
-        region p [expr {$k + 0.13}] $k1 0.15 0.5 [list [list $e $ys]]
-        channel n $k1 [expr {$k1 + 0.13}] 0.4
-        channel p $k1 [expr {$k1 + 0.13}] 0.5
-        region n [expr {$k1 + 0.13}] $rm 0.4 0.4 {}
-        region p [expr {$k1 + 0.13}] $rm 0.5 0.5 {}
-        channel n $rm [expr {$rm + 0.13}] 0.4
-        channel p $rm [expr {$rm + 0.13}] 0.5
-        region n [expr {$rm + 0.13}] $o1 0.4 0.2 [list [list $rn $yv4]]
-        region p [expr {$rm + 0.13}] $o1 0.5 0.3 [list [list $rp $yv4]]
+        region n [expr {$k + 0.13}] $k1 0.15 0.5 [list [list $a $ys]]
+        region p [expr {$k + 0.13}] $k1 0.15 0.8 [list [list 2.33 $ys]]
+        channel n $k1 [expr {$k1 + 0.13}] 0.5
+        channel p $k1 [expr {$k1 + 0.13}] 0.8
+        region n [expr {$k1 + 0.13}] $rm 0.5 0.5 {}
+        region p [expr {$k1 + 0.13}] $rm 0.8 0.6 {}
+        channel n $rm [expr {$rm + 0.13}] 0.5
+        channel p $rm [expr {$rm + 0.13}] 0.6
+        region n [expr {$rm + 0.13}] $o1 0.5 0.4 [list [list $rn $yv4]]
+        region p [expr {$rm + 0.13}] $o1 0.6 0.6 [list [list $rp $yv4]]
 
         # slave gates: NSK1 on L (ckb), PSK1 jogs up to NSI2 (CK), PSI2 on R (ckb)
         rect poly 0.40 $rr 3.16 [expr {$rr + 0.13}]
         rect poly 0.40 $rs 3.16 [expr {$rs + 0.13}]
-        tap $d [expr {$rs + 0.065}]
+        tap 1.85 [expr {$rs + 0.065}]
         set jog 1.50
         rect poly 0.20 $k [expr {$jog - 0.18}] [expr {$k + 0.13}]
         rect poly $jog $k 3.16 [expr {$k + 0.13}]
@@ -723,26 +725,24 @@ proc gates::dff {} {
         rect poly 0.40 $k1 [expr {$jog + 0.13}] [expr {$k1 + 0.13}]
         rect poly [expr {$jog + 0.31}] $k1 3.40 [expr {$k1 + 0.13}]
         tap $lx [expr {$k + 0.065}]
-        tap $c [expr {$k - 0.02}]
+        tap $e [expr {$k - 0.10}]
         tap $rx [expr {$k1 - 0.05}]
         rect poly 0.40 $rm 3.16 [expr {$rm + 0.13}]
-        tap $b [expr {$rm + 0.15}] 0
+        tap $b [expr {$rm + 0.065}]
 
         # OUTPUTS
-        # NSF/PSF, sb, crossing, Q, NQ/PQ, supply, NQB/PQB, QB
-        channel n $o1 [expr {$o1 + 0.13}] 0.2
-        channel p $o1 [expr {$o1 + 0.13}] 0.3
-        region n [expr {$o1 + 0.13}] [expr {$ysb + 0.15}] 0.2 0 [list [list $a $ysb]]
-        region p [expr {$o1 + 0.13}] [expr {$ysb + 0.15}] 0.3 0 [list [list 2.43 $ysb]]
+        # NSF/PSF, sb, jog tap, Q, NQ/PQ, supply, NQB/PQB, QB
+        channel n $o1 [expr {$o1 + 0.13}] 0.4
+        channel p $o1 [expr {$o1 + 0.13}] 0.6
+        region n [expr {$o1 + 0.13}] [expr {$ysb + 0.15}] 0.4 0 [list [list $a $ysb]]
+        region p [expr {$o1 + 0.13}] [expr {$ysb + 0.15}] 0.6 0 [list [list 2.43 $ysb]]
         rect poly 0.20 $o1 3.16 [expr {$o1 + 0.13}]
         tap $lx [expr {$o1 + 0.065}]
-        tap $b [expr {$o1 + 0.15}] 0
-        tap 2.26 [expr {$o1 - 0.02}] -0.05
+        tap $b [expr {$o1 - 0.045}]
+        tap 2.16 [expr {$o1 - 0.07}]
 
-        rect poly 0.94 [expr {$x3 - 0.065}] 2.63 [expr {$x3 + 0.065}]
-        tap 1.14 $x3
-        tap 2.43 $x3
-        rect poly 1.935 $x3 2.065 [expr {$o2 + 0.13}]
+        tap 2.0 [expr {$ysb + 0.11}]
+        rect poly 1.935 [expr {$ysb + 0.11}] 2.065 [expr {$o2 + 0.13}]
 
         region n [expr {$yq - 0.15}] $o2 0 0.4 [list [list $a $yq]]
         region p [expr {$yq - 0.15}] $o2 0 0.6 [list [list $e $yq]]
@@ -759,21 +759,31 @@ proc gates::dff {} {
         tap $lx [expr {$o3 + 0.065}]
 
         # METAL1
-        # outer tracks: ckb on L and R up to the slave, s on L over the outputs
-        rect m1 0.20 [expr {$j - 0.065}] 0.43 [expr {$k + 0.195}]
-        rect m1 3.14 [expr {$j1 - 0.065}] 3.36 [expr {$k1 + 0.08}]
-        rect m1 0.20 [expr {$o1 - 0.065}] 0.43 [expr {$o3 + 0.195}]
+        # outer tracks: ckb on L and R up to the slave, s on L over the outputs, each at the tile
+        # edge and widened only to cover its contacts
+        rect m1 0.20 [expr {$j - 0.065}] 0.36 [expr {$k + 0.195}]
+        rect m1 3.20 [expr {$j1 - 0.065}] 3.36 [expr {$k1 + 0.08}]
+        rect m1 0.20 [expr {$o1 - 0.065}] 0.36 [expr {$o3 + 0.195}]
+        foreach {x y} [list $lx [expr {$j + 0.065}] $rx [expr {$j1 + 0.065}] $lx $x1 $rx $x1 \
+                           $lx [expr {$k + 0.065}] $rx [expr {$k1 - 0.05}] \
+                           $lx [expr {$o1 + 0.065}] $lx [expr {$o3 + 0.065}]] {
+            rect m1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
+        }
         # m: strap, then up on b to its gate
         rect m1 [expr {$a - 0.08}] [expr {$ym - 0.13}] [expr {$e + 0.08}] [expr {$ym + 0.13}]
         line $b [expr {$ym - 0.13}] [expr {$j4 + 0.28}]
         # mb: both drains down to their gate row on a and e, then up on b to the slave
         line $a [expr {$j2 - 0.15}] [expr {$ymn + 0.32}]
         rect m1 [expr {$a - 0.08}] [expr {$ymn + 0.16}] [expr {$b + 0.08}] [expr {$ymn + 0.32}]
-        line $b [expr {$ymn + 0.16}] [expr {$rm + 0.28}]
+        line $b [expr {$ymn + 0.16}] [expr {$rm + 0.195}]
         line $e [expr {$j2 - 0.065}] [expr {$ymb + 0.13}]
         rect m1 2.38 [expr {$j2 - 0.065}] [expr {$e + 0.08}] [expr {$j2 + 0.195}]
-        # CK: the master pin, the clock inverter and the slave jog on c
-        line $c [expr {$ck_pad - 0.08}] [expr {$k + 0.11}]
+        # CK: the master pin and the clock inverter on c, then over d to the slave jog on e
+        line $c [expr {$ck_pad - 0.08}] [expr {$yrb + 0.10}]
+        rect m1 [expr {$c - 0.08}] [expr {$yrb - 0.06}] [expr {$d + 0.08}] [expr {$yrb + 0.10}]
+        line $d [expr {$yrb - 0.06}] [expr {$ysk1p + 0.03}]
+        rect m1 [expr {$d - 0.08}] [expr {$ysk1p - 0.13}] [expr {$e + 0.08}] [expr {$ysk1p + 0.03}]
+        line $e [expr {$ysk1p - 0.13}] [expr {$k + 0.03}]
         rect m1 {*}[lrange [dict get $pins CK] 1 end]
         # RB from the master NAND to the clear inverter on d
         line $d [expr {$j3 - 0.155}] [expr {$ri + 0.105}]
@@ -782,21 +792,19 @@ proc gates::dff {} {
             line $x [expr {$x1 - 0.13}] [expr {$yck + 0.13}]
             line $x [expr {$yrb - 0.13}] [expr {$x2 + 0.13}]
         }
-        # s from the slave on a and e to the first output row
-        line $a [expr {$ys - 0.13}] [expr {$o1 + 0.03}]
-        rect m1 [expr {$a - 0.08}] [expr {$o1 - 0.13}] [expr {$b + 0.08}] [expr {$o1 + 0.03}]
-        line $b [expr {$o1 - 0.13}] [expr {$o1 + 0.28}]
-        line $e [expr {$ys - 0.13}] [expr {$o1 + 0.06}]
-        rect m1 2.13 [expr {$o1 - 0.15}] [expr {$e + 0.08}] [expr {$o1 + 0.06}]
-        # sb: both drains to the crossing, then down on c and d to the slave keeper
-        line $a [expr {$ysb - 0.13}] [expr {$x3 + 0.08}]
-        rect m1 [expr {$a - 0.08}] [expr {$x3 - 0.08}] [expr {$a + 0.18}] [expr {$x3 + 0.08}]
-        line $e [expr {$ysb - 0.08}] [expr {$x3 + 0.08}]
-        rect m1 2.30 [expr {$ysb - 0.08}] [expr {$e + 0.08}] [expr {$ysb + 0.08}]
-        rect m1 [expr {$c - 0.08}] [expr {$x3 - 0.08}] [expr {$e + 0.08}] [expr {$x3 + 0.08}]
-        line $c [expr {$rm - 0.14}] [expr {$x3 + 0.08}]
-        rect m1 [expr {$c - 0.08}] [expr {$rm - 0.14}] [expr {$d + 0.08}] [expr {$rm + 0.02}]
-        line $d [expr {$rs - 0.065}] [expr {$rm + 0.02}]
+        # s from both drains to the NSF/PSF row, the PMOS side clear of the rail
+        line $a [expr {$ys - 0.13}] [expr {$o1 + 0.035}]
+        rect m1 [expr {$a - 0.08}] [expr {$o1 - 0.125}] [expr {$b + 0.08}] [expr {$o1 + 0.035}]
+        line $b [expr {$o1 - 0.175}] [expr {$o1 + 0.085}]
+        line 2.33 [expr {$ys - 0.13}] [expr {$o1 + 0.06}]
+        rect m1 2.08 [expr {$o1 - 0.20}] 2.41 [expr {$o1 + 0.06}]
+        # sb: a strap over both drains with the NQ/PQ jog on it, then down to the keeper, 0.23
+        # from mb until it passes between the s taps on c
+        line $a [expr {$ysb - 0.13}] [expr {$ysb + 0.13}]
+        rect m1 [expr {$a - 0.08}] [expr {$ysb - 0.08}] [expr {$e + 0.08}] [expr {$ysb + 0.08}]
+        rect m1 1.92 [expr {$ysb - 0.08}] 2.08 [expr {$ysb + 0.24}]
+        line 1.85 [expr {$rs - 0.065}] [expr {$o1 - 0.38}]
+        line $c [expr {$o1 - 0.54}] [expr {$ysb + 0.08}]
         # sk1 links the keeper nodes above NSK2 and below NSK3
         line $a [expr {$ysk1p - 0.13}] [expr {$ysk1 + 0.13}]
         # straps and pin pads
