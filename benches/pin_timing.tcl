@@ -22,7 +22,8 @@ proc word {r} { expr {$r * 0x1111} }
 # group's first pin moves at the offset. Each kind is run in both directions, with every pin of
 # the group moving the other way in the second test, so each pin is moved rising and falling for
 # setup and for hold. A write, or a read that a wrong WE could turn into a write, is checked by
-# the read after it (next).
+# the read after it (next). A read stands between the two idle tests of CE, so that an access
+# wrongly made in the first cannot show as a failure of the second.
 set groups {ce {ce} we {we} a {a0 a1 a2 a3} d {d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15}}
 set programs {
     ce {
@@ -31,8 +32,9 @@ set programs {
         {read 11 0 {} {}}
         {read 4 0 {hold fall 0} {}}
         {idle 7 0 {setup fall 1} {}}
-        {idle 8 0 {hold rise 1} {}}
         {read 11 0 {} {}}
+        {idle 8 0 {hold rise 1} {}}
+        {read 4 0 {} {}}
     }
     we {
         {read 11 0 {} {}}

@@ -226,6 +226,90 @@ These are the cases that review raised, with what covers each now.
        bitline loads, before and after the move).
      - LVS of the column; function bench (writes through the register)
 
+Whole-macro layout review
+-------------------------
+
+The plan for drawing the rest of the macro was reviewed before the work started, and the review of
+the last landing raised four repairs (R1 to R4). These are the cases, with what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A flat damrow listed in ``signoff/damrow.toml`` hides the column from the read bench, so the
+       locked rows about ``column`` would fail with no cell to judge.
+     - high
+     - ``signoff/damrow.toml`` and ``signoff/column.toml`` list the drawn leaf blocks (column,
+       data_register, decoder, se_delay, header, clamp), each with its own layout, and never
+       damrow; the decks include ``cells/damrow.sp``. Only ``signoff/macro.toml`` lists damrow,
+       flat.
+     - every row of ``signoff/damrow.toml`` and ``signoff/column.toml`` met in CI_RUN
+   * - M2
+     - CI does not fit 30 minutes once the flat macro's runs and the extracted periphery are added.
+     - high
+     - One function run at tt and one read at ss_cold were timed on the drawn netlists first
+       (11.7 and 4.0 min, against 10.4 and 3.9 min with the periphery schematic), and two cuts
+       keep every row: the read bench of ``signoff/column.toml`` and of ``signoff/macro.toml`` is
+       the short read (word 1, then word 2 with every bit toggling) that the model bench already
+       holds against the model. At ss_cold on the flat macro it gave 3.303 ns against 3.312 ns
+       for the whole read bench, in 1.9 min against 4.4 min. ``signoff/damrow.toml`` keeps the
+       whole read bench, which also measures the bitline split.
+     - README, Commands: CI time and the CPU time of each bench and corner, from CI_RUN
+   * - M3
+     - The hold test moved CE and WE in one direction only; a rising CE or WE takes the fast edge
+       of the input delay pair, so a read could become a write of D.
+     - high
+     - Both stages of every input's delay pair are long and weak, so both edges are slow. The pin
+       timing bench moves every pin rising and falling, for setup and for hold, in four decks
+       (CE, WE, A, D), and the eight searches run on the flat extracted macro.
+     - ``make pin_timing`` at ss_cold and ff_hot (Pin setup and hold): hold at most HOLD_WORST
+   * - M4
+     - A drawn cell that does not match one subcircuit device for device fails LVS at every
+       corner (the read gate in the decoder's cell, the header and clamp 60 um apart in one
+       subcircuit).
+     - high
+     - The read gate stays in the sense-enable delay's cell. ``cells/sleep_header.sp`` is split
+       into ``cells/header.sp`` and ``cells/clamp.sp``, and each drawn cell is one subcircuit.
+     - LVS of each of the six blocks in ``signoff/column.toml`` and of the flat macro in
+       ``signoff/macro.toml``
+   * - M5
+     - The area table did not close, and the data register's area was a guess.
+     - medium
+     - One data register was drawn first (3.6 x 14.65 um, against 13 um planned), and the table
+       was redone from the drawn blocks.
+     - README, Layout: area table from ``layout/floorplan.tcl`` and the drawn macro, 78.0 x 75.05 um
+   * - R1
+     - The pin hold of A and D was -0.009 and -0.003 ns at ss_cold, because the delay pair held
+       back only a falling input.
+     - high
+     - As M3.
+     - As M3
+   * - R2
+     - The read and wake crossings were run on old netlists.
+     - medium
+     - ``make crossings`` runs read and wake again on the flat extracted macro (``char/macro.toml``).
+     - Crossings, with the runs named
+   * - R3
+     - The datasheet and README described the periphery as schematic with estimated wire loads.
+     - medium
+     - Every whole-macro figure names its view: the extracted blocks (``signoff/damrow.toml``,
+       ``signoff/column.toml``) or the flat extracted macro (``signoff/macro.toml``).
+     - README and datasheet tables
+   * - R4
+     - The README and Design failures said that the schematic bitcells have no junction area.
+     - low
+     - Corrected: the kit computes the junctions from w and ng. The drawn column's bitline
+       junctions are nearly the kit's estimate (1.08 against 1.03 um2 a bitline), and what it adds
+       is 9.4 fF of bitline wire (Design failures, "The dummy wordline did not track the drawn
+       wordline").
+     - ``signoff extract signoff/column.toml column`` and ngspice's ``show`` on a lone device
+
 Model and controller
 --------------------
 
@@ -240,7 +324,7 @@ Cases met while the model, the controller's benches and its flow were built.
      - Severity
      - Fix
      - Covered by
-   * - M1
+   * - C1
      - A reset pulse shorter than a clock phase while asleep: asserted 7 ns into a high phase and
        released 2 ns later, it lets PRE fall at the next falling edge, 3 ns after the headers
        turned on. Where the headers, VDDP and the bitlines need longer than that, the first
@@ -252,21 +336,21 @@ Cases met while the model, the controller's benches and its flow were built.
        controller is unchanged.
      - ctrl_bench holds every reset over one to three rising edges; the model marks an access
        after such a short precharge as unknown
-   * - M2
+   * - C2
      - The model's sense-enable-to-Q stage from schematic amplifiers read 14 % short of the
        extracted macro at ss_cold.
      - high
      - The stage is taken from one drawn column with its own bitcells, as the slower of the two
        Q edges (Design failures).
      - model_access row at the five corners
-   * - M3
+   * - C3
      - Synthesis could merge the AND of the rising-edge and falling-edge flops that makes pre
        into other logic, and a glitch on pre would start a precharge in an access.
      - medium
      - ``flow/keep.tcl`` keeps the pre and wl_en nets, and ``flow/time.tcl`` stops unless pre is
        one two-input gate fed by the two flops in the routed design.
      - flow bench
-   * - M4
+   * - C4
      - Q after a wake: the first model held Q low from the wake to the first read, but in the
        wake bench at ss_cold the SR latches come up high with VDDP (Q0 and Q1 rise about 3 ns
        after edge k), so the model and ctrl_bench promised a Q that the macro does not give.
@@ -274,7 +358,7 @@ Cases met while the model, the controller's benches and its flow were built.
      - The model makes Q unknown from a wake out of sleep (or a reset in sleep) to the next
        read, and ctrl_bench compares Q again only after that read. The datasheet states it.
      - ctrl_bench (0 failures), wake bench (first read valid at 22.7 ns)
-   * - M5
+   * - C5
      - The pin hold of A and D is only a few ps negative (-0.003 ns for D and -0.009 ns for A at
        ss_cold): the long first inverter of each input's delay pair holds back a falling input
        past the register clock, but a rising input reaches the flop 6 to 110 ps before it. The

@@ -145,8 +145,16 @@ the schematic's took 0.04 ns, while the dummy wordline of the sense-enable delay
 only the decoder's estimate and fired SAE as early as before. The dummy now carries the same 39 fF
 (``cells/se_delay.sp``). The split came back to 657 mV at ss_cold and 609 mV at sf_cold, and the
 access at ss_cold went from 2.48 to 2.68 ns, inside both the limit and the stretch (same bench).
-The extraction also showed that the schematic column had no junction area on its bitcell
-devices, so its bitlines without the ideal loads are lighter than any drawn one.
+
+An earlier version of this note said that the schematic bitcells had no junction area. That was
+wrong. With as and ad left at zero, the kit's sg13_lv subcircuit computes them from w and ng: a
+lone sg13_lv_nmos of w = 0.32 um and l = 0.13 um shows as = ad = 0.109 um2 and ps = pd = 1.32 um
+under ngspice's ``show``, and an access device of w = 0.19 um shows 0.0646 um2 and 1.06 um. The
+extracted column (``signoff extract signoff/column.toml column``) gives each access device 0.0613
+um2 and 0.76 um on its bitline side, where two mirrored cells share the contact, and 0.109 um2 and
+1.38 um at the two ends of the array. Over the 16 cells a bitline carries 1.08 um2 and 13.4 um of
+drawn drain against the kit's estimate of 1.03 um2 and 17.0 um, so the junctions are nearly the
+same. What the drawn column adds is its wire: 9.4 fF on BL and 9.5 fF on BLB.
 
 Trapezoidal steps collapsed in the function bench at ff_hot
 -----------------------------------------------------------
@@ -260,4 +268,106 @@ hold search found the hold of D at -0.003 ns and of A at -0.009 ns at ss_cold: t
 inverter's weak PMOS delays a falling input, but a rising one reaches the flop 6 to 110 ps before
 the clock, and the negative hold left is the flop's own. The claim of at most 0 ns is met, so the
 circuit was kept; the comments now say what the pair does, and the datasheet gives the figures.
+
+That circuit was changed when the periphery was drawn. A few ps of clock skew at the integrator's
+flops would turn such a hold into a failure, and a rising CE or WE takes the same fast edge, so a
+write could be registered in place of a read. The second inverter of each pair is now as long and
+weak as the first (wn 0.15 um, wp 0.2 um, l 0.6 um), so an edge of either direction passes one
+slow pull-up and one slow pull-down. In a block run of the decoder and the data registers
+(schematic, 100 ps edges from kit buffers), a rising input now reaches its flop 125 ps after the
+register clock at ss_cold and 139 ps after it at ff_hot, where it came 7 ps earlier than the clock
+before, and a falling one 200 and 183 ps after it. Pin setup and hold gives the figures on the
+drawn macro.
+
+The slow delay pairs moved the pins' setup past 0.5 ns
+------------------------------------------------------
+
+With both inverters of every input's delay pair at l = 0.6 um, the first search on the flat
+extracted macro (``make pin_timing``, runs ``build/pin_timing/CORNER/GROUP/runN`` of that
+build) found every hold between -0.38 and -0.56 ns, far past the -0.05 ns needed, but setups of
+0.54 to 0.64 ns at ss_cold and up to 0.63 ns at ff_hot, against 0.5 ns: the pair held every edge
+back some 0.2 ns more than the hold needs. In a block run of the decoder and data registers
+(schematic, 100 ps input edges) a pair at l = 0.25 um is 0.16 to 0.22 ns quicker, so both stages
+are now l = 0.25 um, which puts the window about its middle. The data register keeps its rows'
+pitch, so the shorter gates left its height at 14.65 um.
+
+The same search showed a fault of the bench rather than the macro: CE's two idle tests sat in
+adjacent cycles and both checked that Q still held the last word, so an access wrongly made in the
+first also failed the second, and the hold search of a rising CE read the setup of a falling one
+(a false hold of +0.24 ns). A read now stands between them.
+
+The first drawn flop was 60 % slower than its schematic
+-------------------------------------------------------
+
+With the decoder drawn, the wordline rose 2.01 ns after CLK at ss_cold where the schematic
+decoder raised it after 1.38 ns, and the read access grew from 2.66 to 3.27 ns (read bench,
+``signoff sim signoff/damrow.toml read --corner ss_cold``, with and without the decoder's
+layout). Probes of the run placed 0.44 ns of it in the address registers and the wordline
+clock's replica flop, whose clock-to-Q went from 0.35 to 0.70 ns. The flop alone, extracted and
+driven by an ideal 100 ps clock with 2 fF on Q, took 0.514 ns against 0.319 ns for its schematic.
+The folded 3.6 um tile had put 5.8 fF of wire on ckb, 2.6 fF on s and 2.3 fF on sb, nodes that
+the schematic had sized for one or two fF of gate load (XPCK 0.3 um, XNSF 0.2 um). The tile's
+wiring was reworked (ckb, s and sb shorter and farther from their neighbours) and the devices that
+drive those nodes were widened in ``cells/dff.sp``, with their reasons. The flop now takes 0.376 ns
+(0.287 ns for its new schematic), the tile is still 11.95 um tall with the same pins, and the
+flat macro reads in 3.161 ns at ss_cold (``signoff sim signoff/macro.toml read --corner
+ss_cold``).
+
+Tie implants that broke the buried-layer rule between columns
+-------------------------------------------------------------
+
+The sense amplifier's substrate and well ties were still painted with the kit's ptap and ntap
+types, which this Magic writes with nBuLay and a substrate marker. A lone column passed DRC, but
+with the 16 columns abutted the kit's deck reported NBL.b: the nBuLay of neighbouring columns'
+ties lay 1.24 um apart against 1.5 um. The ties are now psd and nsd with their contacts, as the
+rest of the column's, and the column passes DRC and LVS as before.
+
+The macro's two VDD stripes were two nets
+-----------------------------------------
+
+The first assembly put one Metal5 VDD stripe over the header and one over the clamp, and nothing
+joined them inside the macro. LVS of the flat macro reported the port VDD open, with the header's
+and the clamp's devices on different pieces. A Metal4 spine up the right channel now joins the
+lower stripe to the clamp's VDD strap.
+
+Pin wires too close in the pin strip
+------------------------------------
+
+The column pitch is 7.5 Metal4 tracks, so half of the Q and D wires must jog by 0.08 or 0.16 um
+onto the track grid at the bottom edge. The first jogs, all at the same height, left 0.08 um
+between a Q jog and its neighbour's D wire (M4.b). The strip is now 1.3 um tall, and of two wires
+0.48 um apart the one that jogs towards the other does so low in the strip and the other high.
+
+Blocks that did not fit their budgets
+-------------------------------------
+
+The floor plan gave the decoder 4 pitches (14.4 um), the data register 13.0 um and the dummy
+wordline row 2.6 um. Drawn, the decoder's 61 gate tiles and the seven 11.95 um flops needed a
+fifth tile column, the register is 14.65 um tall (the flop alone 11.95 um) and the row needs
+3.0 um for the read gate's NMOS and PMOS rows beside its Metal3 lines. The floor plan
+(``layout/floorplan.tcl``) took the drawn sizes, and the macro is 78.0 x 75.05 um against the
+aim of 5500 um2 (Layout, Area).
+
+DRC and LVS failures met while the blocks were drawn
+----------------------------------------------------
+
+Each was found by the kit's KLayout deck or by netgen on the block alone, and fixed in its script.
+
+- Vias centred on a half-grid point were moved by Magic and written without a cut, which opened
+  CKR in the data register and the clock in the decoder (LVS). ``draw::via`` and the block scripts
+  now snap via centres to 5 nm.
+- A via pad on a gate rail overlapped clock_b's jog in the decoder: a short between clock_b and
+  VSS that DRC cannot see and LVS reported. The pad was removed.
+- The decoder's tile rails were joined only through the header below it, so the block alone
+  failed LVS with floating rails. Metal3 lines now cross the block through every VSS and every
+  VDDP strap.
+- The sense-enable delay's channel devices were first drawn as poly with no active under them, so
+  LVS found no transistors (Act.b, Gat.d). The gate procedure now paints its own active.
+- Butted ties too small for their implant (pSD.k, Act.d), and ties wider than the source they
+  are butted to, which left pSD notches and slivers (pSD.c, pSD.c1, pSD.a): ties drawn as wide as
+  their source and at least 0.65 um long.
+- Contacts flush with a Metal1 line end (M1.c1) and short Metal1 and Metal2 pads under the
+  minimum area (M1.d, M2.d): line ends extended by 0.05 um and pads enlarged.
+- One NWell tie over a 26 um row of wordline drivers failed LU.a in the kit's deck; every row
+  well has a tie at each end.
 

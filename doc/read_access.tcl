@@ -1,14 +1,14 @@
-# Read access at each corner, schematic column against extracted column against the model, from
-# the named runs: the schematic read runs (one folder a corner) and a sign-off of
-# signoff/damrow.toml, whose read rows give the extracted figure and whose model bench printed the
-# model's access time. Writes build/plots/read_access.dat and doc/read_access.png.
+# Read access at each corner: the blocks extracted one by one, the flat extracted macro and the
+# model, from two sign-offs: signoff/damrow.toml, whose read rows give the blocks' figure and whose
+# model bench printed the model's access time, and signoff/macro.toml. Writes
+# build/plots/read_access.dat and doc/read_access.png.
 #
-#   tclsh doc/read_access.tcl ?SIGNOFF_FOLDER? ?SCHEMATIC_FOLDER_PATTERN?
+#   tclsh doc/read_access.tcl ?DAMROW_SIGNOFF_FOLDER? ?MACRO_SIGNOFF_FOLDER?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl spiceread.tcl]
 set signoff [file normalize [lindex [concat $argv build/signoff/damrow] 0]]
-set schematic [lindex [concat [lrange $argv 1 end] build/runs/flops_read_sch_%s] 0]
+set flat [file normalize [lindex [concat [lrange $argv 1 end] build/signoff/macro] 0]]
 set corners {tt ss_cold ff_hot sf_cold fs_hot}
 
 proc fail {message} {
@@ -48,13 +48,13 @@ proc printed {path name} {
 file mkdir [file join $root build plots]
 set data [file join $root build plots read_access.dat]
 set channel [open $data w]
-puts $channel "# corner schematic extracted model (ns); written by doc/read_access.tcl"
+puts $channel "# corner blocks flat model (ns); written by doc/read_access.tcl"
 set index 0
 foreach corner $corners {
-    set sch [row_value [file join [format $schematic $corner] spec values.csv] read_access $corner]
     set ext [row_value [file join $signoff spec values.csv] read_access $corner]
+    set mac [row_value [file join $flat spec values.csv] read_access $corner]
     set mod [printed [file join $signoff spec model $corner command.log] model_access_ns]
-    puts $channel "$index $corner $sch $ext $mod"
+    puts $channel "$index $corner $ext $mac $mod"
     incr index
 }
 close $channel
@@ -65,4 +65,4 @@ if {[auto_execok gnuplot] eq ""} {
 set output [file join $root doc read_access.png]
 exec gnuplot -e "data='$data'; output='$output'" [file join $root doc plots style.gp] \
     [file join $root doc plots read_access.gp] 2>@1
-puts "read_access: wrote $output from $signoff"
+puts "read_access: wrote $output from $signoff and $flat"

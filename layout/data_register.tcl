@@ -9,6 +9,7 @@ source [file join [file dirname [file normalize [info script]]] gates.tcl]
 namespace eval register {
     variable width 3.6
     variable margin 0.31            ;# NWell to the top and bottom edges
+    variable pair_length 0.25       ;# gate length of the delay pair, as in cells/data_register.sp
 }
 
 proc register::rect {layer x1 y1 x2 y2} {
@@ -39,6 +40,7 @@ proc register::jumper {x1 x2 y} {
 proc register::draw {} {
     variable width
     variable margin
+    variable pair_length
     set dff [gates::dff]
     set pins [gates::pins $dff]
     set tracks [dict create]
@@ -54,15 +56,17 @@ proc register::draw {} {
     load data_register -force
 
     # DELAY PAIR
-    # data_n at the bottom, XD1 (gate D), supply, XD2 (gate data_n), data_late at the top
+    # data_n at the bottom, XD1 (gate D), supply, XD2 (gate data_n), data_late at the top. The
+    # rows keep the pitch of a 0.6 um gate, so a shorter gate leaves longer sources and drains
+    # and moves no wire. Both gates are contacted on the centre track, clear of the active.
     set y0 [expr {2 * $margin}]
     set yn [expr {$y0 + 0.15}]
     set g1 [expr {$yn + 0.22}]
-    set g1t [expr {$g1 + 0.6}]
-    set ys [expr {$g1t + 0.22}]
+    set g1t [expr {$g1 + $pair_length}]
+    set ys [expr {$g1 + 0.82}]
     set g2 [expr {$ys + 0.22}]
-    set g2t [expr {$g2 + 0.6}]
-    set yl [expr {$g2t + 0.22}]
+    set g2t [expr {$g2 + $pair_length}]
+    set yl [expr {$g2 + 0.82}]
     # data_late is the flip-flop's D node, so the tile sits where its D contacts fall on the
     # pair's last ones and the two diffusions merge
     lassign [lrange [dict get $pins D] 1 end] x1 y1 x2 y2
@@ -79,8 +83,9 @@ proc register::draw {} {
     rect poly 0.40 $g2 3.16 $g2t
     set yd [expr {($g1 + $g1t) / 2}]
     set ydn [expr {($g2 + $g2t) / 2}]
-    foreach x [list $c $a $e] y [list $yd $ydn $ydn] {
-        rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    foreach y [list $yd $ydn] {
+        rect poly [expr {$c - 0.15}] [expr {$y - 0.15}] [expr {$c + 0.15}] [expr {$y + 0.15}]
+        rect pc [expr {$c - 0.08}] [expr {$y - 0.08}] [expr {$c + 0.08}] [expr {$y + 0.08}]
     }
     lassign $gates::well x1 x2
     rect nwell $x1 $margin $x2 $pair_top
@@ -93,6 +98,7 @@ proc register::draw {} {
     foreach x [list $a $e] {
         gates::line $x [expr {$yn - 0.13}] [expr {$ydn + 0.13}]
     }
+    rect m1 [expr {$a - 0.08}] [expr {$ydn - 0.13}] [expr {$e + 0.08}] [expr {$ydn + 0.13}]
     rect m1 [expr {$c - 0.15}] [expr {$yd - 0.15}] [expr {$c + 0.15}] [expr {$yd + 0.15}]
 
     # FLIP-FLOP
