@@ -12,19 +12,8 @@ XNCK1 clock_b CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ; fan-out of 4 into both sec
 XPCK1 clock_b CLK VDDP VDDP sg13_lv_pmos w=1.5u l=0.13u ng=2 ; as XNCK1
 XNCK2 clock clock_b VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2 ; seven register clocks and the PRE_B gate
 XPCK2 clock clock_b VDDP VDDP sg13_lv_pmos w=2.4u l=0.13u ng=2 ; as XNCK2
-
-* DATA REGISTER CLOCK
-* CKR is a gated copy of the clock: it follows the clock only when the inputs about to be
-* registered are a write, and stays high otherwise, so the 16 data registers switch in write
-* cycles alone. The enable comes from the delayed CE and WE, so during the low phase it already
-* holds the next cycle's access; a change of it within the low phase only makes an extra capture
-* while WEN is low. The clock_b PMOS makes the capturing edge alone, as the ungated buffer did.
-XWRN ce_late we_late write_b VDDP VSS nand2 wn=0.3u wp=0.3u ; next cycle is a write, active low
-XWRI write_b write VDDP VSS inv wn=0.3u wp=0.45u ; drives the CKR gate's enable pair
-XNCK3 CKR clock_b ckr_mid VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 ; opens the 16 masters within the low phase, not timed
-XNCK3E ckr_mid write VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 ; as XNCK3
-XPCK3 CKR clock_b VDDP VDDP sg13_lv_pmos w=3.6u l=0.13u ng=3 ; capturing edge of 16 register clocks and their line
-XPCK3E CKR write VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ; holds CKR high in reads and idle cycles, not timed
+XNCK3 CKR clock_b VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 ; 16 register clocks and a 40 um line
+XPCK3 CKR clock_b VDDP VDDP sg13_lv_pmos w=3.6u l=0.13u ng=3 ; as XNCK3
 
 * WAKE GATING
 XEN1 WL_EN enable_b VDDP VSS inv wn=0.15u wp=0.2u ; minimum, it drives XEN2 only
@@ -34,25 +23,27 @@ XCLAMPDRV WL_EN clamp VDD VSS inv wn=0.3u wp=0.45u ; on VDD so the clamps hold i
 * INPUT REGISTERS
 * Each input passes two weak inverters of the same size, so that an edge of
 * either direction takes one slow PMOS pull-up and one slow NMOS pull-down and
-* reaches its flop after the register clock. Their length sets where the
-* setup and hold window sits at the pins (Pin setup and hold).
-XCED1 CE ce_n VDDP VSS inv wn=0.15u wp=0.2u l=0.25u ; weak, holds the input past the register clock
-XCED2 ce_n ce_late VDDP VSS inv wn=0.15u wp=0.2u l=0.25u ; as XCED1, so both input edges are slow
+* reaches its flop after the register clock. Their length places the setup and
+* hold window at the pins (Pin setup and hold): CE's window sits later than the
+* others', because a late CE changes whether an access happens at all, so its
+* pair is shorter.
+XCED1 CE ce_n VDDP VSS inv wn=0.15u wp=0.2u l=0.35u ; weak, holds the input past the register clock
+XCED2 ce_n ce_late VDDP VSS inv wn=0.15u wp=0.2u l=0.35u ; as XCED1, so both input edges are slow
 XCEREG ce_late clock enable ce_q ce_qb VDDP VSS dff
-XWED1 WE we_n VDDP VSS inv wn=0.15u wp=0.2u l=0.25u ; as XCED1
-XWED2 we_n we_late VDDP VSS inv wn=0.15u wp=0.2u l=0.25u ; as XCED2
+XWED1 WE we_n VDDP VSS inv wn=0.15u wp=0.2u l=0.4u ; as XCED1
+XWED2 we_n we_late VDDP VSS inv wn=0.15u wp=0.2u l=0.4u ; as XCED2
 XWEREG we_late clock enable we_q WEQB VDDP VSS dff
-XA0D1 A0 a0_n VDDP VSS inv wn=0.15u wp=0.2u l=0.25u ; as XCED1
-XA0D2 a0_n a0_late VDDP VSS inv wn=0.15u wp=0.2u l=0.25u ; as XCED2
+XA0D1 A0 a0_n VDDP VSS inv wn=0.15u wp=0.2u l=0.4u ; as XCED1
+XA0D2 a0_n a0_late VDDP VSS inv wn=0.15u wp=0.2u l=0.4u ; as XCED2
 XA0REG a0_late clock VDDP a0_q a0_qb VDDP VSS dff
-XA1D1 A1 a1_n VDDP VSS inv wn=0.15u wp=0.2u l=0.25u ; as XCED1
-XA1D2 a1_n a1_late VDDP VSS inv wn=0.15u wp=0.2u l=0.25u ; as XCED2
+XA1D1 A1 a1_n VDDP VSS inv wn=0.15u wp=0.2u l=0.4u ; as XCED1
+XA1D2 a1_n a1_late VDDP VSS inv wn=0.15u wp=0.2u l=0.4u ; as XCED2
 XA1REG a1_late clock VDDP a1_q a1_qb VDDP VSS dff
-XA2D1 A2 a2_n VDDP VSS inv wn=0.15u wp=0.2u l=0.25u ; as XCED1
-XA2D2 a2_n a2_late VDDP VSS inv wn=0.15u wp=0.2u l=0.25u ; as XCED2
+XA2D1 A2 a2_n VDDP VSS inv wn=0.15u wp=0.2u l=0.4u ; as XCED1
+XA2D2 a2_n a2_late VDDP VSS inv wn=0.15u wp=0.2u l=0.4u ; as XCED2
 XA2REG a2_late clock VDDP a2_q a2_qb VDDP VSS dff
-XA3D1 A3 a3_n VDDP VSS inv wn=0.15u wp=0.2u l=0.25u ; as XCED1
-XA3D2 a3_n a3_late VDDP VSS inv wn=0.15u wp=0.2u l=0.25u ; as XCED2
+XA3D1 A3 a3_n VDDP VSS inv wn=0.15u wp=0.2u l=0.4u ; as XCED1
+XA3D2 a3_n a3_late VDDP VSS inv wn=0.15u wp=0.2u l=0.4u ; as XCED2
 XA3REG a3_late clock VDDP a3_q a3_qb VDDP VSS dff
 
 * WL CLOCK

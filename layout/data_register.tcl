@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] gates.tcl]
 namespace eval register {
     variable width 3.6
     variable margin 0.31            ;# NWell to the top and bottom edges
-    variable pair_length 0.25       ;# gate length of the delay pair, as in cells/data_register.sp
+    variable pair_length 0.4       ;# gate length of the delay pair, as in cells/data_register.sp
 }
 
 proc register::rect {layer x1 y1 x2 y2} {

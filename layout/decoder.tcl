@@ -555,163 +555,6 @@ proc decoder::driver {wn wp fingers} {
     }
 }
 
-# CKR GATE
-# CKR is a NAND2 of clock_b and write. Its clock_b fingers repeat the rows of the line driver
-# (driver 2.4 3.6 4), so the PMOS and the output keep their shapes, but the NMOS sources are
-# the stack node, on a Metal1 strip in place of the VSS rail. The write NMOS follow in three
-# fingers with the small write PMOS on the first, and the write inverter closes the tile. There
-# is no substrate tie here, since the ties of the tiles above are close enough.
-proc decoder::ckr_gate {} {
-    set name decoder_ckr_gate
-    if {[info exists gates::made($name)]} {
-        return $name
-    }
-    set rn [dict get $gates::column n]
-    set rp [dict get $gates::column p]
-    set in [dict get $gates::inner n]
-    set ip [dict get $gates::inner p]
-    set fn 0.6                          ;# clock_b NMOS and PMOS, per finger
-    set fp 0.9
-    set en 0.8                          ;# write NMOS, per finger
-    set ep 0.6                          ;# write PMOS
-    set wn 0.3                          ;# write inverter
-    set wp 0.45
-    set l 0.13
-
-    # Clock_b rows: tie, then source, drain, source, drain, source
-    set tie_y 0.24
-    set butt [expr {$tie_y + 0.35}]
-    set reach_s(n) [gates::reach n $fn $rn 0.65]
-    set reach_s(p) [gates::reach p $fp $rp]
-    set gap_s [expr {max([gates::gap $fn $reach_s(n)], [gates::gap $fp $reach_s(p)])}]
-    set gap_d [expr {max([gates::gap $fn [gates::reach n $fn $in]], \
-                             [gates::gap $fp [gates::reach p $fp $ip]])}]
-    set cy [expr {$butt + 0.17}]
-    set rows [list $cy]
-    set gates {}
-    set gb [expr {max($butt + 0.30, $cy + 0.08 + $gap_s)}]
-    for {set f 0} {$f < 4} {incr f} {
-        set gt [expr {$gb + $l}]
-        lappend gates [list $gb $gt]
-        set gap [expr {$f % 2 == 0 ? $gap_d : $gap_s}]
-        set cy [expr {$gt + $gap + 0.08}]
-        lappend rows $cy
-        set gb [expr {$cy + 0.08 + $gap}]
-    }
-    lassign $rows y0 y1 y2 y3 y4
-
-    # Write rows: stack node, VSS, stack node, VSS, then the inverter's output
-    set up4 [expr {max([gates::gap $en [gates::reach n [list $fn $en] $rn]], \
-                           [gates::gap $ep [gates::reach p [list $fp $ep] $rp]])}]
-    set down5 [expr {max([gates::gap $en [gates::reach n $en $rn]], \
-                             [gates::gap $ep [gates::reach p $ep $ip]])}]
-    set gap6 [gates::gap $en [gates::reach n $en $in]]
-    set down7 [gates::gap $en [gates::reach n [list $en $wn] $rn]]
-    set up7 [expr {max([gates::gap $wn [gates::reach n [list $en $wn] $rn]], \
-                           [gates::gap $wp [gates::reach p $wp $rp]])}]
-    set gap8 [expr {max([gates::gap $wn [gates::reach n $wn $in]], \
-                            [gates::gap $wp [gates::reach p $wp $ip]])}]
-    set g1 [expr {$y4 + 0.08 + $up4}]
-    set y5 [expr {$g1 + $l + $down5 + 0.08}]
-    set g2 [expr {$y5 + 0.08 + $gap6}]
-    set y6 [expr {$g2 + $l + $gap6 + 0.08}]
-    set g3 [expr {$y6 + 0.08 + $gap6}]
-    set y7 [expr {$g3 + $l + $down7 + 0.08}]
-    set g4 [expr {$y7 + 0.08 + $up7}]
-    set y8 [expr {$g4 + $l + $gap8 + 0.08}]
-    set top [expr {$y8 + 0.15}]
-    set height [gates::up [expr {$top + 0.31}]]
-    set first [lindex $gates 0 0]
-    set tap [expr {$g4 - 0.07}]         ;# write_b contact, right of the write line
-
-    set pins [list A [list m1 1.55 [expr {$first - 0.29}] 1.85 [expr {$first + 0.01}]] \
-                  Y [list m1 1.10 [expr {$y1 - 0.13}] 1.36 [expr {$y3 + 0.13}]] \
-                  B [list m1 2.05 [expr {$tap - 0.25}] 2.35 [expr {$tap + 0.105}]] \
-                  VSS [list m1 0.61 [expr {$y5 - 0.13}] 0.83 $height] \
-                  VDD [list m1 2.74 0 2.96 $height]]
-
-    set caller [cellname list self]
-    load $name -force
-
-    # CLOCK_B FINGERS
-    gates::tie p $tie_y $butt [expr {$tie_y + 0.15}] $reach_s(p)
-    for {set i 0} {$i < 5} {incr i} {
-        set kind [expr {$i % 2 == 0 ? "s" : "d"}]
-        set cy [lindex $rows $i]
-        set y1 [expr {$i == 0 ? $butt : [lindex $gates [expr {$i - 1}] 1]}]
-        set y2 [expr {$i < 4 ? [lindex $gates $i 0] : $g1}]
-        foreach side {n p} w [list $fn $fp] above [list $en $ep] {
-            set cx [dict get [expr {$kind eq "s" ? $gates::column : $gates::inner}] $side]
-            set lo [expr {$i > 0 ? $w : 0}]
-            set hi [expr {$i < 4 ? $w : $above}]
-            gates::region $side $y1 $y2 $lo $hi [list [list $cx $cy]] \
-                [expr {$kind eq "s" ? $reach_s($side) : 0}]
-            if {$i < 4} {
-                gates::channel $side {*}[lindex $gates $i] $w
-            }
-        }
-        if {$kind eq "d"} {
-            gates::rect m1 [expr {$in - 0.08}] [expr {$cy - 0.13}] [expr {$ip + 0.08}] \
-                [expr {$cy + 0.13}]
-        }
-    }
-    foreach gate $gates {
-        gates::poly {*}$gate $fn $fp
-    }
-    gates::rect poly 1.55 $first 1.85 [lindex $gates end 1]
-    gates::poly_contact 1.70 [expr {$first - 0.07}]
-
-    # WRITE FINGERS
-    # the PMOS drain ends with the first finger, so the other two stop at the poly bar
-    gates::channel n $g1 [expr {$g1 + $l}] $en
-    gates::channel p $g1 [expr {$g1 + $l}] $ep
-    gates::region n [expr {$g1 + $l}] $g2 $en $en [list [list $rn $y5]]
-    gates::region p [expr {$g1 + $l}] [expr {$y5 + 0.15}] $ep 0 [list [list $ip $y5]]
-    gates::channel n $g2 [expr {$g2 + $l}] $en
-    gates::region n [expr {$g2 + $l}] $g3 $en $en [list [list $in $y6]]
-    gates::channel n $g3 [expr {$g3 + $l}] $en
-    gates::poly $g1 [expr {$g1 + $l}] $en $ep
-    foreach gate [list $g2 $g3] {
-        gates::rect poly 0.40 $gate 1.85 [expr {$gate + $l}]
-    }
-    gates::rect poly 1.55 $g1 1.85 [expr {$g3 + $l}]
-    gates::poly_contact 1.70 $y6
-
-    # WRITE INVERTER
-    gates::region n [expr {$g3 + $l}] $g4 $en $wn [list [list $rn $y7]]
-    gates::region p [expr {$y7 - 0.15}] $g4 0 $wp [list [list $rp $y7]]
-    foreach side {n p} w [list $wn $wp] cx [list $in $ip] {
-        gates::channel $side $g4 [expr {$g4 + $l}] $w
-        gates::region $side [expr {$g4 + $l}] $top $w 0 [list [list $cx $y8]]
-    }
-    gates::poly $g4 [expr {$g4 + $l}] $wn $wp
-    gates::poly_contact 2.20 $tap
-
-    # METAL1
-    # stack node: the clock_b sources on the strip, over to the middle write source on the
-    # inner track
-    gates::rect m1 0.61 [expr {$y0 - 0.13}] 0.83 [expr {$y4 + 0.13}]
-    gates::rect m1 0.61 [expr {$y4 - 0.13}] 1.17 [expr {$y4 + 0.13}]
-    gates::line $in [expr {$y4 - 0.13}] [expr {$y6 + 0.13}]
-    # CKR from the write PMOS down to the upper drain strap
-    gates::line $ip [expr {$y3 - 0.13}] [expr {$y5 + 0.13}]
-    # write from the inverter's output down to the poly bar
-    gates::rect m1 [expr {$in - 0.08}] [expr {$y8 - 0.13}] [expr {$ip + 0.08}] [expr {$y8 + 0.13}]
-    gates::line 1.70 [expr {$y6 - 0.13}] [expr {$y8 + 0.13}]
-    gates::rect nwell [lindex $gates::well 0] 0 [lindex $gates::well 1] $height
-    foreach {net shape} $pins {
-        gates::rect {*}$shape
-        gates::pin $net {*}$shape
-    }
-    property FIXED_BBOX [list 0 0 $gates::width [format %.3f $height]]
-    save $name
-    if {$caller ne "" && $caller ne "(UNNAMED)" && $caller ne $name} {
-        load $caller
-    }
-    set gates::made($name) [list $height $pins]
-    return $name
-}
-
 # DUMMY LINE LOADS
 # The eight access-device loads of the small dummy line: four narrow diffusion columns, each
 # crossed by the same two poly lines, with sources, drains and body on VSS. The tile has no
@@ -779,9 +622,9 @@ proc decoder::loads {} {
 # CONTROL BLOCK
 # Gate tiles in five tile columns, one per pitch, stacked from the bottom. Columns 0 and 1 hold
 # the address registers with their predecoders above, beside the rows, column 2 the CE and WE
-# registers with the write NAND between CE's delay pair and its flop; column 3 the clock buffer
-# and the WL clock replica over the clamp driver, which has a well of its own on VDD; column 4
-# the CKR gate, the PRE_B control, the write enable and the WL gate.
+# registers; column 3 the clock buffer and the WL clock replica over the clamp driver, which
+# has a well of its own on VDD; column 4 the CKR driver, the PRE_B control, the write enable
+# and the WL gate.
 
 namespace eval decoder {
     variable at                         ;# instance -> {cell x y}
@@ -827,19 +670,19 @@ proc decoder::pin {name net} {
 proc decoder::place_tiles {} {
     variable tile_y
     variable clamp_y
-    set delay [gates::inv 0.15 0.2 0.25]
-    set slow [gates::inv 0.15 0.2 0.6]
+    set delay [gates::inv 0.15 0.2 0.6]
     set small [gates::inv 0.15 0.2]
     set half [gates::inv 0.3 0.45]
     set line [gates::inv 0.4 0.6]
     set dff [gates::dff]
     set nand [gates::nand2 0.4 0.4]
+    # Each input's delay pair sits in the rows of the clear chain's 0.6 um gates, with its own
+    # gate length (cells/decoder.sp)
     set chain {}
-    foreach input {ce we a0 a1 a2 a3} {
-        dict set chain $input [list ${input}_d1 $delay ${input}_d2 $delay ${input}_reg $dff]
+    foreach input {ce we a0 a1 a2 a3} length {0.35 0.4 0.4 0.4 0.4 0.4} {
+        set pair [gates::inv 0.15 0.2 $length 0.6]
+        dict set chain $input [list ${input}_d1 $pair ${input}_d2 $pair ${input}_reg $dff]
     }
-    # the write NAND takes ce_late where it leaves the delay pair
-    dict set chain ce [linsert [dict get $chain ce] 4 wrn [gates::nand2 0.3 0.3]]
     set tops {}
 
     # Address registers with their predecoders above, beside the rows
@@ -865,11 +708,11 @@ proc decoder::place_tiles {} {
     tile clampdrv $half 3 $clamp_y
     set y [expr {$clamp_y + [gates::height $half] + 1.8}]
     lappend tops [stack_tiles 3 $y [list ck1 [driver 1.0 1.5 2] ck2 [driver 1.6 2.4 4] \
-        rc1 $small rc2 $slow rc3 $slow rc4 $slow rcn [gates::nand2 0.3 0.3] rep $dff \
+        rc1 $small rc2 $delay rc3 $delay rc4 $delay rcn [gates::nand2 0.3 0.3] rep $dff \
         rnand $nand rinv $line]]
 
-    # CKR gate by its bar, PRE_B control, write enable, WL gate
-    lappend tops [stack_tiles 4 $tile_y [list ck3 [ckr_gate] dnand [gates::nand3 0.6 0.4] \
+    # CKR driver by its bar, PRE_B control, write enable, WL gate
+    lappend tops [stack_tiles 4 $tile_y [list ck3 [driver 2.4 3.6 4] dnand [gates::nand3 0.6 0.4] \
         dwl [gates::inv 0.15 0.4] loads [loads] dd1 $small dd2 $small \
         hold [gates::nor2 0.3 0.9] wnand [gates::nand2 0.6 0.6] wen [driver 1.2 1.8 2] \
         pri $half predrv [driver 1.2 1.8 2] gate [driver 1.6 2.4 4] \
@@ -962,7 +805,7 @@ proc decoder::branch {x name net {pad v}} {
 #   column 0: a0_q 0.32, a1_qb 0.80, a1_q 2.78, a0_qb 3.21
 #   column 1: a2_q 3.92, a3_q 4.40, a2_qb 6.38, a3_qb 6.81
 #   column 2: enable 10.42
-#   column 3: clamp 10.90, clock 11.50, pre_b_early 13.58 and write_b below it, hold_b 14.01
+#   column 3: clamp 11.12, clock 11.60, pre_b_early 13.58, hold_b 14.01
 #   column 4: WEN 14.72, WLG 15.20, PRE_B 17.10
 
 proc decoder::wire_inputs {} {
@@ -992,30 +835,9 @@ proc decoder::wire_inputs {} {
     # delay pairs into their flops
     foreach input {ce we a0 a1 a2 a3} {
         link ${input}_d1 Y ${input}_d2 A
-    }
-    foreach input {we a0 a1 a2 a3} {
         link ${input}_d2 Y ${input}_reg D
     }
     link en1 Y en2 A
-
-    # write NAND: ce_late straight up into A and past the gate on Metal2 to its flop, we_late
-    # up the left edge of the column on Metal2 and into B on Metal3
-    link ce_d2 Y wrn A
-    set x 9.55
-    set y [lindex [pc ce_d2 Y] 1]
-    set d [lindex [pc ce_reg D] 1]
-    v1 $x $y
-    vwire m2 $x $y $d
-    v1 $x $d
-    set x 7.45
-    lassign [pc we_d2 Y] wx wy
-    lassign [pc wrn B] bx by
-    v1 $wx $wy h
-    hwire m2 $wy $wx $x
-    vwire m2 $x $wy $by
-    v2 $x $by
-    hwire m3 $by $x $bx
-    up2 $bx $by
 
     # address flops: RB on VDDP
     foreach input {a0 a1 a2 a3} {
@@ -1091,9 +913,8 @@ proc decoder::wire_clock {} {
     v1 $ax $ay
 
     # clock: a Metal3 track through the lower flops, a Metal4 line up column 3 and a track
-    # through the upper flops. The WE flop sits 0.5 higher and takes a Metal2 jog, the CE flop
-    # sits above the write NAND and takes a track of its own.
-    set trunk 11.50
+    # through the upper flops. The CE and WE flops sit 0.5 higher and take a Metal2 jog.
+    set trunk 11.60
     lassign [pin ck2 Y] x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2}]
     set low [lindex [pc a0_reg CK] 1]
@@ -1101,7 +922,7 @@ proc decoder::wire_clock {} {
     vwire m2 $x [expr {$y1 + 0.13}] $low
     v2 $x $low
     set high [lindex [pc a1_reg CK] 1]
-    foreach {y flops end} [list $low {a0_reg a2_reg we_reg} $x $high {a1_reg a3_reg} $trunk] {
+    foreach {y flops end} [list $low {a0_reg a2_reg we_reg} $x $high {a1_reg a3_reg ce_reg} $trunk] {
         hwire m3 $y [lindex [pc a0_reg CK] 0] $end
         foreach flop $flops {
             lassign [pc $flop CK] cx cy
@@ -1117,7 +938,7 @@ proc decoder::wire_clock {} {
     }
     lassign [pc rnand A] ax top
     vwire m4 $trunk $low $top
-    foreach {name net} {ce_reg CK rep CK hold A rnand A} {
+    foreach {name net} {rep CK hold A rnand A} {
         branch $trunk $name $net
     }
     link ck2 Y rc1 A
@@ -1134,24 +955,6 @@ proc decoder::wire_clock {} {
     via via2 $stack $y
     v3 $stack $y
     hwire m4 $y $stack 17.66
-
-    # write_b from the write NAND down column 3 into the CKR gate's inverter
-    set lane 13.58
-    lassign [pc wrn Y] x y
-    set x 8.45
-    set turn [expr {[lindex [pc ce_reg D] 1] - 0.70}]
-    v1 $x $y
-    vwire m2 $x $y $turn
-    v2 $x $turn
-    hwire m3 $turn $x $lane
-    v3 $lane $turn
-    lassign [pin ck3 B] x1 y1 x2 y2
-    set x [expr {($x1 + $x2) / 2}]
-    set y [expr {$y2 - 0.105}]
-    vwire m4 $lane $turn $y
-    v3 $lane $y
-    hwire m3 $y $lane $x
-    up2 $x $y
 }
 
 proc decoder::wire_replica {} {
@@ -1214,25 +1017,20 @@ proc decoder::wire_gate {} {
     hwire m3 $y $x $bx
     v2 $bx $y
 
-    # enable from the wake gate to the CE and WE clears and the WL gate. It passes under the
-    # PRE gate's input and crosses to the right at its level, clear of the WEN stripe.
+    # enable from the wake gate to the CE and WE clears and the WL gate
     lassign [pc en2 Y] x y
     set line 10.42
     set up 16.50
-    set level [lindex [pc pre A] 1]
-    set low [expr {$level - 0.42}]
     up2 [expr {$x + 0.6}] $y
-    hwire m3 $low [expr {$x + 0.6}] $line
-    v3 $line $low
-    hwire m3 $level $line $up
-    v3 $line $level
+    hwire m3 $y [expr {$x + 0.6}] $up
+    v3 $line $y
     foreach flop {we_reg ce_reg} {
         branch $line $flop RB
     }
-    vwire m4 $line [lindex [pc we_reg RB] 1] $level
+    vwire m4 $line [lindex [pc we_reg RB] 1] $y
     lassign [pc gnand C] cx cy
-    v2 $up $level
-    vwire m2 $up $level $cy
+    v2 $up $y
+    vwire m2 $up $y $cy
     hwire m2 $cy $up $cx
     v1 $cx $cy h
 
@@ -1252,14 +1050,16 @@ proc decoder::wire_write {} {
     # we_q to the write NAND, wen_b into the driver, WEN out on its stripe
     lassign [pin we_reg Q] x1 y1 x2 y2
     set qy [expr {($y1 + $y2) / 2}]
-    set x 8.40
+    set x 8.50
+    set y [expr {$qy + 0.77}]
     set lane 15.50
-    lassign [pc wnand B] bx by
     v1 $x $qy
-    vwire m2 $x $qy $by
-    v2 $x $by
-    hwire m3 $by $x $lane
-    v2 $lane $by
+    vwire m2 $x $qy $y
+    v2 $x $y
+    hwire m3 $y $x $lane
+    v2 $lane $y
+    lassign [pc wnand B] bx by
+    vwire m2 $lane $y $by
     hwire m2 $by $lane $bx
     v1 $bx $by h
     link wnand Y wen A 15.55
@@ -1351,8 +1151,8 @@ proc decoder::wire_precharge {} {
 
 proc decoder::wire_clamp {} {
     variable array_y
-    # VDD from the bottom edge to the clamp driver's rail, the clamp line above it left of the
-    # VDD pin, as far from the clock trunk as the enable line allows
+    # VDD from the bottom edge to the clamp driver's rail, the clamp line above it on the same
+    # track
     set x 11.12
     set rail [expr {[lindex [pin clampdrv VDD] 0] + 0.11}]
     r m4 [expr {$x - 0.12}] 0 [expr {$x + 0.12}] 0.62
@@ -1366,14 +1166,12 @@ proc decoder::wire_clamp {} {
     # clamp up to the rows' clamp gate line
     lassign [pin clampdrv Y] x1 y1 x2 y2
     set y [expr {($y1 + $y2) / 2}]
-    set x 10.90
     up2h 12.90 $y
     hwire m3 $y 12.90 $x
     v3 $x $y
     set top [expr {$array_y - 0.55}]
     vwire m4 $x $y $top
     up3 $x $top
-    r m1 [expr {$x - 0.15}] [expr {$top - 0.105}] [expr {$x + 0.15}] [expr {$top + 0.105}]
 }
 
 # SUPPLIES
@@ -1505,9 +1303,7 @@ proc decoder::supplies {tops} {
         set y1 [expr {[lindex $bottoms $k] + 0.5}]
         set y2 [expr {[lindex $tops $k] - 0.4}]
         if {$k == 4} {
-            # VSS jumpers start above the CKR gate's stack node, which runs beside the rail
-            set start [expr {[lindex [pin ck3 VSS] 1] + 1.10}]
-            jumpers [expr {$x0 + $vss}] $nrail $start [expr {min($y2, 36.5)}]
+            jumpers [expr {$x0 + $vss}] $nrail 3.20 [expr {min($y2, 36.5)}]
             jumpers [expr {$x0 + $vddp}] $prail [expr {$column_y + 0.2}] [expr {min($y2, 36.5)}]
         } else {
             jumpers [expr {$x0 + $vss}] $nrail $y1 [expr {min($y2, [lindex $ends $k] - 0.3)}]

@@ -198,11 +198,16 @@ proc gates::tile {name height pins body} {
 # One finger per side, or two fingers around a shared output where a device is too wide for
 # its half. Ties at the bottom, the input contact in the middle under the gate, the output
 # strap above it.
-proc gates::inv {wn wp {l 0.13}} {
+# A single-finger inverter can take its gate length l in the rows of a longer gate, slot: the
+# tile, its pins and its height are those of the gate of length slot, and the drain is longer.
+proc gates::inv {wn wp {l 0.13} {slot 0}} {
     variable made
     variable column
     variable inner
     set name [format inv_%d_%d_%d [size $wn] [size $wp] [size $l]]
+    if {$slot > $l} {
+        append name [format _in_%d [size $slot]]
+    }
     if {[info exists made($name)]} {
         return $name
     }
@@ -225,7 +230,10 @@ proc gates::inv {wn wp {l 0.13}} {
     set gb [expr {max($butt + 0.30, $supply_cy + 0.08 + $supply_gap)}]
     set gt [expr {$gb + $l}]
     set out_gap [expr {max([gap $fn [reach n $fn $in]], [gap $fp [reach p $fp $ip]])}]
-    set out_cy [expr {$gt + $out_gap + 0.08}]
+    set out_cy [expr {$gb + max($l, $slot) + $out_gap + 0.08}]
+    if {$fingers == 2 && $slot > $l} {
+        error "gates::inv: a gate slot needs a single finger"
+    }
     if {$fingers == 1} {
         set top [expr {$out_cy + 0.15}]
     } else {
