@@ -96,10 +96,13 @@ PYTHON_EXE ?= python3
 plots: layout macro_plots
 	tclsh doc/plots.tcl
 	$(PYTHON_EXE) doc/plots/column.py
-	tclsh doc/read_access.tcl $(SIGNOFF_RUN)
+	$(PYTHON_EXE) doc/plots/damrow.py
+	tclsh doc/read_access.tcl $(SIGNOFF_RUN) $(MACRO_RUN)
 
-# Read access at each corner needs a sign-off of signoff/damrow.toml (make signoff, or CI's)
+# Read access at each corner needs the sign-offs of signoff/damrow.toml and signoff/macro.toml
+# (make signoff, or CI's)
 SIGNOFF_RUN ?= build/signoff/damrow
+MACRO_RUN ?= build/signoff/macro
 
 # Sleep leakage against temperature and the wake-up waveform, from the named runs under
 # build/plots; a missing run is made again (about 2 CPU-hours for all nine).
@@ -166,6 +169,7 @@ function: all
 signoff: all
 	signoff run signoff/damrow.toml
 	signoff run signoff/column.toml
+	signoff run signoff/macro.toml
 
 # CPU time of each bench and corner of the last sign-off runs
 runtimes:

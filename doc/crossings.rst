@@ -16,28 +16,93 @@ fast_cold_high            ff_hot     ``--at temp=-40`` (ff, -40 C, 1.32 V)
 slow_cold                 ss_cold    none (ss, -40 C, 1.08 V)
 ========================= ========== ===================================
 
-The benches are butterfly, write_trip, hold, offset, read (which now also measures the split at SAE
-that the split bench measured before it was folded into the read) and wake. The read and wake
-benches simulate the 16 columns extracted from the drawn column; the others are on the schematic
-of their block. All runs are of the netlists of commit 0c9caad. The read and wake runs there
-launched the pins from kit flops; the whole-macro benches have since launched them from
-event-driven flops behind kit buffers (commit 25a6003), which moved read access by 0.5 % and
-wake-up by 0.1 % at the corners where it was compared (Design review findings, case L-R1). The
-crossings were not rerun with those benches.
+The benches are butterfly, write_trip, hold and offset, on the schematic of their block, and read
+(which also measures the split at SAE) and wake, on the whole macro. ``make crossings`` runs read
+and wake twice: on the blocks of ``signoff/damrow.toml``, each drawn and extracted alone and joined
+by ``cells/damrow.sp``, and on the whole macro extracted flat with the wiring between its blocks
+(``signoff sim char/macro.toml BENCH ... --out build/crossings/macro/BENCH.CROSSING``, with the
+decks ``benches/macro_read.sp`` and ``benches/macro_wake.sp``, the sign-off's benches on the flat
+macro's node names). The read on the flat macro is the short read of ``signoff/macro.toml`` (word
+1, then word 2 with every bit toggling), and on the blocks the whole read bench.
+
+Figures of the drawn macro
+--------------------------
+
+Layout, netlists and benches of commit 3623ac3, every run nominal and one each:
+
+==================================== ============= ============= ============== ===========
+Figure                               fast_hot_low  slow_hot_low  fast_cold_high slow_cold
+==================================== ============= ============= ============== ===========
+read access_ns, flat macro           1.8144        3.0881        1.1833         3.1678
+read access_ns, blocks               1.7893        3.0433        1.168          3.1213
+read split_mv, flat macro            543.01        516.7         668.38         538.51
+read split_mv, blocks                535.71        504.52        658.11         523.38
+read, VDDP droop, mV, flat macro     73.4          60.8          89.4           52.1
+read, VDDP droop, mV, blocks         70.6          58.1          86.1           49.6
+wake wake_ns, flat macro             21.79         23.1          21.204         23.211
+wake wake_ns, blocks                 21.767        22.999        21.187         23.165
+wake, VDDA settled in sleep, mV,     469.2         575.5         823.8          409.3
+flat macro
+wake, VDDA settled in sleep, mV,     469.2         575.5         823.8          440.0
+blocks
+butterfly rnm_mv                     151.46        219.83        212.19         255.08
+write_trip write_margin_mv           476.65        378.62        565.65         321.6
+hold hold_margin_mv                  174.37        240.94        360.16         177.38
+offset offset_mv                     -0.78         0.34          -0.85          -1.24
+==================================== ============= ============= ============== ===========
+
+Every figure is inside its limit: read access at most 5 ns (and the stretch 3.5 ns), the split at
+least 270 mV, wake-up at most 30 ns. The flat macro reads 1.3 to 1.5 % slower than the blocks
+extracted one at a time, since it also carries the wires between the blocks, and its split at SAE
+is 7 to 15 mV larger. Against the flat macro of commit 2bbd3cf (below), whose input delay pairs
+were l = 0.25 um and whose data registers' clock was gated, the read at slow_cold is 58 ps slower
+and the wake-up 0.12 ns later. The butterfly, write_trip and offset figures are those of the
+earlier netlists, as the bitcell and the sense amplifier did not change, and the nominal hold
+margins moved by 0.24 mV at most since the hold bench's butterfly got a deck of its own. The slowest read, 3.17 ns at slow_cold, keeps
+1.83 ns to its limit.
+
+VDDA settled in sleep at slow_cold is 409.3 mV on the flat macro and 440.0 mV on the blocks, while
+at the three other crossings the two agree within 0.1 mV. The difference was not traced; the
+wake-up from it is within 0.05 ns of the blocks' figure.
+
+Flat macro of commit 2bbd3cf
+----------------------------
+
+The same read and wake runs on the flat macro of commit 2bbd3cf, the first drawn one:
+
+=============================== ============= ============= ============== ===========
+Figure, flat extracted macro    fast_hot_low  slow_hot_low  fast_cold_high slow_cold
+=============================== ============= ============= ============== ===========
+read access_ns                  1.7786        3.0295        1.1606         3.1098
+read split_mv                   539.48        507.58        659.86         525.79
+read, WL1 after CLK, ns         1.048         1.771         0.687          1.804
+read, VDDP droop, mV            72.3          60.5          87.9           52.1
+wake wake_ns                    21.755        22.996        21.156         23.087
+wake, VDDA settled in sleep, mV 469.2         575.5         823.8          440.0
+=============================== ============= ============= ============== ===========
+
+Beside the earlier netlists' figures below, that flat macro read 0.34 to 0.49 ns slower at the
+four crossings: the drawn decoder raises the wordline later (1.80 ns after CLK at slow_cold, where
+the schematic decoder with its estimated wire loads took about 1.35 ns), and the split at SAE is
+smaller (526 against 655 mV at slow_cold) because the drawn dummy wordline and chain differ from
+the estimate.
 
 Res and cap corners
 -------------------
 
 No netlist of the design holds a kit resistor or capacitor: every device is an sg13_lv MOSFET, and
-the wire loads of the schematic periphery are ideal R and C elements, which the kit's res and cap
-corner libraries do not touch. The extracted column adds wiring capacitance, also as ideal C.
-The res and cap settings of a corner therefore cannot move any figure here.
+the extraction adds wiring capacitance as plain C elements, which the kit's res and cap corner
+libraries do not touch. The res and cap settings of a corner therefore cannot move any figure
+here.
 
-Figures
--------
+Figures of the earlier netlists
+-------------------------------
 
-Nominal runs, one each (``make crossings``; the run of each figure is
-``build/crossings/BENCH.CROSSING``):
+The netlists of commit 0c9caad, with the column drawn and the periphery schematic with estimated
+wire loads. The read and wake runs there launched the pins from kit flops; the whole-macro
+benches have since launched them from event-driven flops behind kit buffers (commit 25a6003),
+which moved read access by 0.5 % and wake-up by 0.1 % at the corners where it was compared
+(Design review findings, case L-R1). Nominal runs, one each:
 
 =============================== ============= ============= ============== ===========
 Figure                          fast_hot_low  slow_hot_low  fast_cold_high slow_cold

@@ -6,11 +6,18 @@ devices of IHP SG13G2. It is a synchronous macro with one access a cycle, starte
 edge of CLK. In sleep the periphery is powered down and the array is held at a clamped retention
 voltage. A small controller (``rtl/damrow_ctrl.sv``) outside the macro sequences sleep and wake.
 
-The core is drawn: 16 columns, each of 16 bitcells, precharge and equalize, the write driver's
-stacks and the sense amplifier, drawn in Magic. Figures of the whole macro are taken with the
-columns extracted from that drawing (capacitance only) and the periphery as schematic with
-estimated wire loads; figures of the bitcell, sense amplifier and clamp alone are from the
-schematic. The table marks which.
+The whole macro is drawn in Magic: 16 columns (16 bitcells, precharge and equalize, the write
+driver's stacks and the sense amplifier each), a data register under each column, the decoder
+strip with its control block, the sense-enable delay with its dummy wordline, the periphery
+header with its decap, and the clamp with the array header. Whole-macro figures name their view:
+the blocks extracted one at a time and connected by ``cells/damrow.sp`` (blocks, the benches of
+``signoff/damrow.toml`` and ``signoff/column.toml``), or the whole macro extracted flat with the
+wiring between its blocks (flat, ``signoff/macro.toml``). Extraction is capacitance only. Figures
+of the bitcell, sense amplifier and clamp alone are from the schematic. The table marks which.
+
+The views for an integrator are the GDS and the LEF abstract (``make layout`` writes
+``build/layout/damrow.gds`` and ``build/layout/damrow.lef``), the SPICE netlist in ``cells/``
+(``cells/damrow.sp`` at the top), the real-number model ``model/damrow.sv`` and this datasheet.
 
 Pins
 ----
@@ -37,29 +44,72 @@ the pins 0.15 to 0.20 ns after CLK at tt, ss_cold and ff_hot, no later than sg13
 three corners, once with each kind of flop (the read decks of commits a600e1c and 25a6003, on the
 extracted-column netlist of an earlier local sign-off run); the copies are not kept.
 
-Setup and hold at the pins, found by ``make pin_timing`` (outside CI) on the whole macro with the
-extracted column, each input edge moved until the access failed, 20 ps resolution. Setup is the
-time from the pin's edge to the CLK edge, hold from the CLK edge to the pin's edge, both between
-50 % points:
+Setup and hold at the pins, found by ``make pin_timing`` (outside CI) on the flat extracted
+macro, each input moved rising and falling until the access failed, 20 ps resolution. Setup is
+the time from the pin's edge to the CLK edge, hold from the CLK edge to the pin's edge, both
+between 50 % points. Each figure is the worst of the pin group's two directions (Pin setup and
+hold gives every test and its runs):
 
-======== ========= =========== ==========
-Pins     Corner    Setup (ns)  Hold (ns)
-======== ========= =========== ==========
-CE, WE   ss_cold   0.029       -0.084
-A[3:0]   ss_cold   0.110       -0.009
-D[15:0]  ss_cold   0.084       -0.003
-CE, WE   ff_hot    0.053       -0.092
-A[3:0]   ff_hot    0.113       -0.032
-D[15:0]  ff_hot    0.112       -0.011
-======== ========= =========== ==========
+PIN_TIMING_TABLE
 
-Each figure is the last passing offset of an eight-run bisection, runs
-``build/pin_timing/CORNER/runN`` of ``signoff sim char/macro.toml pin_timing`` (Pin setup and
-hold, "Results", names each run). Setup meets 0.5 ns with room, but the hold of A and D is only a
-few ps below zero: the input delay pair holds back a falling input, not a rising one. The
-launching flops' clock-to-output delay (0.15 ns or more for sg13g2_dfrbp_1) must cover the skew
-between their clock and CLK. CE and WE were moved in one direction only (rising for setup, falling
-for hold); a late falling or early rising CE or WE was not run.
+The macro claims a setup of at most 0.5 ns and a hold of at most -0.05 ns at every pin, rising and
+falling, at every corner; the two corners above are where the window sits latest and earliest.
+
+Pin positions, from the LEF abstract (``tclsh doc/pin_table.tcl``, which prints this table from
+``build/layout/damrow.lef``). Signal pins are Metal4 at the bottom edge, each centred on a
+0.48 um track of the kit's technology LEF; VDD and VSS are Metal5 stripes across the whole width.
+
+========= ======== ================ ================
+Pin       Layer    x (um)           y (um)
+========= ======== ================ ================
+CLK       Metal4   0.36 to 0.60     0.00 to 0.50
+CE        Metal4   0.84 to 1.08     0.00 to 0.95
+WE        Metal4   2.76 to 3.00     0.00 to 0.50
+A0        Metal4   3.72 to 3.96     0.00 to 0.95
+A1        Metal4   4.20 to 4.44     0.00 to 0.50
+A2        Metal4   6.12 to 6.36     0.00 to 0.50
+A3        Metal4   7.56 to 7.80     0.00 to 0.50
+PRE       Metal4   8.04 to 8.28     0.00 to 0.95
+WL_EN     Metal4   9.96 to 10.20    0.00 to 0.50
+SLEEP     Metal4   11.40 to 11.64   0.00 to 0.50
+Q0        Metal4   18.12 to 18.36   0.00 to 0.95
+D0        Metal4   18.60 to 18.84   0.00 to 0.50
+Q1        Metal4   21.96 to 22.20   0.00 to 0.50
+D1        Metal4   22.44 to 22.68   0.00 to 0.95
+Q2        Metal4   25.32 to 25.56   0.00 to 0.95
+D2        Metal4   25.80 to 26.04   0.00 to 0.50
+Q3        Metal4   29.16 to 29.40   0.00 to 0.50
+D3        Metal4   29.64 to 29.88   0.00 to 0.95
+Q4        Metal4   32.52 to 32.76   0.00 to 0.95
+D4        Metal4   33.00 to 33.24   0.00 to 0.50
+Q5        Metal4   36.36 to 36.60   0.00 to 0.50
+D5        Metal4   36.84 to 37.08   0.00 to 0.95
+Q6        Metal4   39.72 to 39.96   0.00 to 0.95
+D6        Metal4   40.20 to 40.44   0.00 to 0.50
+Q7        Metal4   43.56 to 43.80   0.00 to 0.50
+D7        Metal4   44.04 to 44.28   0.00 to 0.95
+Q8        Metal4   46.92 to 47.16   0.00 to 0.95
+D8        Metal4   47.40 to 47.64   0.00 to 0.50
+Q9        Metal4   50.76 to 51.00   0.00 to 0.50
+D9        Metal4   51.24 to 51.48   0.00 to 0.95
+Q10       Metal4   54.12 to 54.36   0.00 to 0.95
+D10       Metal4   54.60 to 54.84   0.00 to 0.50
+Q11       Metal4   57.96 to 58.20   0.00 to 0.50
+D11       Metal4   58.44 to 58.68   0.00 to 0.95
+Q12       Metal4   61.32 to 61.56   0.00 to 0.95
+D12       Metal4   61.80 to 62.04   0.00 to 0.50
+Q13       Metal4   65.16 to 65.40   0.00 to 0.50
+D13       Metal4   65.64 to 65.88   0.00 to 0.95
+Q14       Metal4   68.52 to 68.76   0.00 to 0.95
+D14       Metal4   69.00 to 69.24   0.00 to 0.50
+Q15       Metal4   72.36 to 72.60   0.00 to 0.50
+D15       Metal4   72.84 to 73.08   0.00 to 0.95
+VDD       Metal5   0.00 to 78.00    1.60 to 3.60
+VSS       Metal5   0.00 to 78.00    4.20 to 6.20
+VSS       Metal5   0.00 to 78.00    29.37 to 31.37
+VSS       Metal5   0.00 to 78.00    57.37 to 59.37
+VDD       Metal5   0.00 to 78.00    71.45 to 73.45
+========= ======== ================ ================
 
 Operation
 ---------
@@ -179,21 +229,32 @@ and 5.620 and 0.161 ns at the fast one, each with a 5 % derate.
 Area
 ----
 
-=========== ============================ ========
-Block       Size                         Area
-=========== ============================ ========
-column      3.60 um x 49.28 um           177.4 um2
-bitcell     3.60 um x 1.63 um            5.87 um2
-=========== ============================ ========
+============== ============================ =========
+Block          Size                         Area
+============== ============================ =========
+macro          78.00 um x 75.05 um          5853.9 um2
+decoder strip  18.00 um x 66.93 um          1204.7 um2
+column         3.60 um x 49.28 um           177.4 um2
+data register  3.60 um x 14.65 um           52.7 um2
+bitcell        3.60 um x 1.63 um            5.87 um2
+============== ============================ =========
 
-The bitcells are stepped in mirrored pairs that share the bitline and supply contacts. The column's
-area is the figure ``column.area_um2`` of ``signoff run signoff/column.toml``; the bitcell's is its
-pitch in ``layout/column.tcl``. The periphery is not drawn.
+The figures are damrow.area_um2 of ``signoff run signoff/macro.toml`` and the blocks' area_um2
+of ``signoff run signoff/column.toml``; the bitcell's is its pitch in ``layout/column.tcl``. The
+bitcells are stepped in mirrored pairs that share the bitline and supply contacts, and the 256 of
+them take 1502 um2, 26 % of the macro. The README's Layout section breaks the area down by part.
+
+.. image:: damrow.png
+
+The drawn macro: the decoder strip on the left (wordline drivers beside the array, the control
+block below them), the 16 columns above their data registers, the dummy wordline row and the
+header along the bottom, the right channel with the SAE driver, the SLP and VDD spines and the
+clamp, and the VDDA bus over the column tops. The Metal5 supply stripes are hatched.
 
 .. image:: column.png
 
-The drawn column, bitcells on the left, then the precharge and equalize, the write driver and the
-sense amplifier with its latch, Q driver and sleep pull-down.
+One column, bitcells on the left, then the precharge and equalize, the write driver and the sense
+amplifier with its latch, Q driver and sleep pull-down.
 
 Plots
 -----
@@ -214,16 +275,18 @@ Read and hold butterflies of the chosen cell at fs_hot.
 
 .. image:: read_access.png
 
-Read access at each corner: the schematic column, the extracted column and the model (CI run of
-commit 4f7ab97, and the schematic read runs named in the README).
+Read access at each corner: the blocks extracted one at a time, the flat extracted macro and the
+model (CI_RUN_TEXT).
 
 .. image:: sleep_leakage.png
 
 Sleep leakage of the whole macro at 1.32 V against temperature, ff and tt process (Sleep leakage
-and wake-up note, with its runs).
+and wake-up note, with its runs). These runs are of the netlists of commit 4f7ab97, with the
+column drawn and the periphery schematic, and were not made again on the drawn periphery; the
+sign-off's figure at ff_hot on the drawn blocks is in the table above.
 
 .. image:: wake.png
 
 Wake-up at ss_cold: SLEEP, WL_EN, PRE and CLK, then VDDA and VDDP, then Q0 and Q1, which rise with
-VDDP before the first read and settle on its word (Sleep leakage and wake-up note).
-
+VDDP before the first read and settle on its word (Sleep leakage and wake-up note). As the plot
+above, from the netlists of commit 4f7ab97.

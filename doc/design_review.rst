@@ -249,7 +249,8 @@ the last landing raised four repairs (R1 to R4). These are the cases, with what 
        data_register, decoder, se_delay, header, clamp), each with its own layout, and never
        damrow; the decks include ``cells/damrow.sp``. Only ``signoff/macro.toml`` lists damrow,
        flat.
-     - every row of ``signoff/damrow.toml`` and ``signoff/column.toml`` met in CI_RUN
+     - every row of ``signoff/damrow.toml`` and ``signoff/column.toml`` judged on its cells in
+       CI_RUN, and every one met except supply_current, which stands in ``signoff/pending``
    * - M2
      - CI does not fit 30 minutes once the flat macro's runs and the extracted periphery are added.
      - high
@@ -265,9 +266,10 @@ the last landing raised four repairs (R1 to R4). These are the cases, with what 
      - The hold test moved CE and WE in one direction only; a rising CE or WE takes the fast edge
        of the input delay pair, so a read could become a write of D.
      - high
-     - Both stages of every input's delay pair are long and weak, so both edges are slow. The pin
-       timing bench moves every pin rising and falling, for setup and for hold, in four decks
-       (CE, WE, A, D), and the eight searches run on the flat extracted macro.
+     - Both stages of every input's delay pair have the same weak size and length (0.35 um for
+       CE, 0.4 um for WE, A and D), so both edges are held back alike. The pin timing bench moves
+       every pin rising and falling, for setup and for hold, in four decks (CE, WE, A, D), and the
+       eight searches run on the flat extracted macro.
      - ``make pin_timing`` at ss_cold and ff_hot (Pin setup and hold): hold at most HOLD_WORST
    * - M4
      - A drawn cell that does not match one subcircuit device for device fails LVS at every

@@ -279,17 +279,43 @@ register clock at ss_cold and 139 ps after it at ff_hot, where it came 7 ps earl
 before, and a falling one 200 and 183 ps after it. Pin setup and hold gives the figures on the
 drawn macro.
 
+The drawn periphery's wire raised the supply current past its limit
+--------------------------------------------------------------------
+
+The supply bench at tt gave 71.0 uA while only the column was drawn and the periphery carried
+estimated wire loads. With every block drawn and extracted it gave 92.0 uA against 80 uA
+(``signoff sim signoff/damrow.toml supply --corner tt``). Current sensors on each block's supply
+in a copy of the bench put 38.8 uA in the decoder, 26.4 uA in the columns, 19.0 uA in the data
+registers, 4.6 uA in the sense-enable delay and 3.2 uA straight on VDD; with every block's
+schematic and no wire the same bench gives 52.2 uA. The estimates had been a few fF a line, while
+the drawn decoder's clock net alone carries 43.6 fF and its WLG line 28.8 fF, and each flop's
+ckb node about 5 fF.
+
+Gating the 16 data registers' clock to write cycles brought the bench to 85.3 uA, but the gate
+held CKR high outside writes, so a write after a read had to turn each master round within the
+low phase through the weak input delay pair. The pin search found a setup of 1.69 ns for a rising
+WE at ss_cold, so the gate was taken out again. A gate that holds CKR low outside writes keeps
+the masters transparent: with a latch on its enable, so that an input released at its hold limit
+cannot cut a clock pulse short, it gave 85.6 uA on the netlist. Ending the rows' WL at SAE in
+reads saved nothing, because at tt SAE comes when the split is already 0.67 V and the bitline is
+nearly down four stages later. No cut that keeps the architecture reaches 80 uA alone, so the
+row stands in ``signoff/pending`` as not met, and ``doc/attempts/supply_current-1.txt`` to
+``-3.txt`` record the attempts, where the current goes and the cuts that remain.
+
 The slow delay pairs moved the pins' setup past 0.5 ns
 ------------------------------------------------------
 
 With both inverters of every input's delay pair at l = 0.6 um, the first search on the flat
-extracted macro (``make pin_timing``, runs ``build/pin_timing/CORNER/GROUP/runN`` of that
-build) found every hold between -0.38 and -0.56 ns, far past the -0.05 ns needed, but setups of
-0.54 to 0.64 ns at ss_cold and up to 0.63 ns at ff_hot, against 0.5 ns: the pair held every edge
-back some 0.2 ns more than the hold needs. In a block run of the decoder and data registers
-(schematic, 100 ps input edges) a pair at l = 0.25 um is 0.16 to 0.22 ns quicker, so both stages
-are now l = 0.25 um, which puts the window about its middle. The data register keeps its rows'
-pitch, so the shorter gates left its height at 14.65 um.
+extracted macro (``make pin_timing``) found every hold between -0.38 and -0.56 ns, far past the
+-0.05 ns needed, but setups of 0.54 to 0.64 ns at ss_cold and up to 0.63 ns at ff_hot, against
+0.5 ns. A block run of the decoder and data registers (schematic, 100 ps input edges) had put a
+pair at l = 0.25 um 0.16 to 0.22 ns quicker, so both stages went to l = 0.25 um. Drawn, the
+window moved about twice as far: the second search found setups of 0.12 to 0.34 ns but holds of
++0.035 and +0.039 ns for D and +0.037 ns for A at ss_cold. The two drawn searches gave the shift
+per um of gate length (1.2 ns at ss_cold and 0.94 ns at ff_hot for A and D, 0.9 ns for CE), and
+CE's window sat about 0.1 ns later than the others', since a late CE decides whether an access
+happens at all. The pairs are now l = 0.35 um for CE and 0.4 um for WE, A and D, drawn in the rows
+of the 0.6 um gate so that no tile moved (``gates::inv`` takes the longer gate's slot).
 
 The same search showed a fault of the bench rather than the macro: CE's two idle tests sat in
 adjacent cycles and both checked that Q still held the last word, so an access wrongly made in the

@@ -32,10 +32,10 @@ puts "Macro $width x $height um, [dict size [dict get $abstract pins]] pins."
 puts ""
 set rule "========= ======== ================ ================"
 puts $rule
-puts [format "%-9s %-8s %-16s %-16s" Pin Layer "x (um)" "y (um)"]
+puts [string trimright [format "%-9s %-8s %-16s %-16s" Pin Layer "x (um)" "y (um)"]]
 puts $rule
 foreach row [concat [lsort -real -index 2 $signals] [lsort -real -index 3 $supplies]] {
     lassign $row name layer x1 y1 x2 y2
-    puts [format "%-9s %-8s %-16s %-16s" $name $layer [span $x1 $x2] [span $y1 $y2]]
+    puts [string trimright [format "%-9s %-8s %-16s %-16s" $name $layer [span $x1 $x2] [span $y1 $y2]]]
 }
 puts $rule

@@ -2,9 +2,10 @@ Pin setup and hold
 ==================
 
 CE, WE and A[3:0] are taken by flops on the decoder's copy of the clock, and D[15:0] by one flop
-under each column on the clock line CKR. Each input reaches its flop through two long, weak
-inverters (wn 0.15 um, wp 0.2 um, l 0.6 um), so an edge of either direction passes one slow
-pull-up and one slow pull-down and arrives after the flop's clock. The macro claims a setup of at
+under each column on the clock line CKR. Each input reaches its flop through two weak inverters
+of the same size (wn 0.15 um, wp 0.2 um, with l 0.35 um for CE and 0.4 um for WE, A and D), so an
+edge of either direction passes one slow pull-up and one slow pull-down and arrives after the
+flop's clock. CE's pair is shorter because a late CE changes whether an access happens at all. The macro claims a setup of at
 most 0.5 ns and a hold of at most -0.05 ns at the pins for every input, rising and falling, so
 that flops on the same clock can launch the inputs with a little skew between their clock and CLK.
 We measured both at the slow and the fast corner of the specification, ss_cold and ff_hot, on the

@@ -4,7 +4,11 @@ Sleep leakage and wake-up
 In sleep both headers are off, the periphery floats down towards ground and the two-diode clamp
 holds the array at the retention voltage. The sleep bench measures the supply current of the
 settled sleep state, then wakes the macro and reads every word back. The wake bench times the
-first read after a wake. Both figures come from the whole macro with the 16 columns extracted.
+first read after a wake. The runs below are of the netlists of commit 4f7ab97: the whole macro
+with the 16 columns extracted and the periphery schematic with estimated wire loads. They were not
+made again after the periphery was drawn; ``make macro_plots`` makes them again (the wake run now
+on the flat extracted macro, ``char/macro.toml``), and the sign-off's sleep and wake figures on
+the drawn blocks are in the README and the datasheet.
 
 Sleep leakage against temperature
 ---------------------------------

@@ -32,7 +32,7 @@ for node in view.each_layer():
 
 box = top.dbbox()
 view.zoom_box(box.enlarged(0.5, 0.5))
-scale = 12                                                # pixels per um
+scale = 8                                                # pixels per um
 width = int((box.width() + 1) * scale)
 height = int((box.height() + 1) * scale)
 view.save_image(picture_path, width, height)

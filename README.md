@@ -8,19 +8,21 @@ within two cycles of its 50 MHz clock. The bitcell and the sense amplifier were 
 hierarchical multi-objective search with NSGA-II, written in Tcl.
 
 Every block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the
-device. The column (16 bitcells, precharge and equalize, the write driver's stacks and the sense
-amplifier with its latch, Q driver and sleep pull-down) is drawn in Magic by `layout/column.tcl`,
-and every whole-macro bench simulates the 16 columns extracted from that drawing, with the
-periphery (decoder, sense-enable delay, sleep header, data registers) as schematic with estimated
-wire loads.
+device, and every block is drawn in Magic, one script a block in `layout/`: the column (16
+bitcells, precharge and equalize, the write driver's stacks and the sense amplifier with its
+latch, Q driver and sleep pull-down), the decoder with its control block, the data register, the
+sense-enable delay with its dummy wordline, the periphery header with its decap, and the clamp
+with the array header. `layout/damrow.tcl` places them around the 16 abutted columns and writes
+the macro's GDS and LEF abstract. The whole-macro benches simulate the blocks extracted from that
+drawing, and `signoff/macro.toml` signs off the flat extracted macro.
 
 ## Block diagram
 
 ```
               VDD (always on)
                |
-  SLEEP ---[always-on buffer]--+--> HA ---> VDDA (array)  <--- two-diode clamp from VDD
-                               +--> HP ---> VDDP (periphery, 3 pF decap)
+  SLEEP ---[always-on buffer]--+--> HA ---> VDDA (array)  <--- two-diode clamp from VDD   (clamp)
+                               +--> HP ---> VDDP (periphery, 3 pF decap)               (header)
   WL_EN ---[always-on inverter]---> WL clamps; WL_EN low also clears the CE and WE registers
   PRE   -----------------------------------------> forced precharge
 
@@ -35,24 +37,28 @@ wire loads.
               current-latched sense amplifier --> SR latch --> Q driver --> Q[i] (low in sleep)
 ```
 
-| Block | File |
-|---|---|
-| bitcell | `cells/bitcell.sp` |
-| array, 16 x 16 (typed out by `cells/array.tcl`) | `cells/array.sp` |
-| precharge and equalize | `cells/precharge.sp` |
-| write driver (the two NMOS stacks) | `cells/write_driver.sp` |
-| data register of a column (delay inverters and flop), schematic beside the column | `cells/data_register.sp` |
-| sense amplifier, SR latch, Q driver, sleep pull-down | `cells/sense_amp.sp` |
-| column, the drawn core | `cells/column.sp`, drawn by `layout/column.tcl` |
-| decoder, clock buffer, input registers, WL drivers and clamps | `cells/decoder.sp` |
-| sense-enable delay | `cells/se_delay.sp` |
-| sleep header, decap and retention clamp | `cells/sleep_header.sp` |
-| gates (inv, nand2, nand3, nor2, dff) | `cells/*.sp` |
-| top level | `cells/damrow.sp` |
-| controller (sleep, wake, precharge and WL enable) | `rtl/damrow_ctrl.sv` |
-| real-number model of the macro | `model/damrow.sv` |
-| the controller through the kit's OpenROAD flow | `flow/run.sh` (with `flow/config.mk`, `flow/damrow_ctrl.sdc`) |
-| the controller's d_cosim wrappers for the benches, one forcing it asleep | `benches/damrow_ctrl_cosim*.sv` |
+| Block | Schematic | Layout |
+|---|---|---|
+| bitcell | `cells/bitcell.sp` | `layout/column.tcl` |
+| array, 16 x 16 (typed out by `cells/array.tcl`), for the hold and model benches | `cells/array.sp` | |
+| precharge and equalize | `cells/precharge.sp` | `layout/column.tcl` |
+| write driver (the two NMOS stacks) | `cells/write_driver.sp` | `layout/column.tcl` |
+| sense amplifier, SR latch, Q driver, sleep pull-down | `cells/sense_amp.sp` | `layout/column.tcl` |
+| column: 16 bitcells, precharge, write driver, sense amplifier | `cells/column.sp` | `layout/column.tcl` |
+| data register of a column (delay inverters and flop) | `cells/data_register.sp` | `layout/data_register.tcl` |
+| decoder, clock buffer, input registers, WL drivers and clamps | `cells/decoder.sp` | `layout/decoder.tcl` |
+| sense-enable delay with its dummy wordline | `cells/se_delay.sp` | `layout/se_delay.tcl` |
+| periphery header (HP), always-on buffer, decap | `cells/header.sp` | `layout/header.tcl` |
+| array header (HA) and retention clamp | `cells/clamp.sp` | `layout/clamp.tcl` |
+| gates (inv, nand2, nand3, nor2, dff) | `cells/*.sp` | `layout/gates.tcl` (tiles) |
+| top level | `cells/damrow.sp` | `layout/damrow.tcl` |
+| controller (sleep, wake, precharge and WL enable) | `rtl/damrow_ctrl.sv` | |
+| real-number model of the macro | `model/damrow.sv` | |
+| the controller through the kit's OpenROAD flow | `flow/run.sh` (with `flow/config.mk`, `flow/damrow_ctrl.sdc`) | |
+| the controller's d_cosim wrappers for the benches, one forcing it asleep | `benches/damrow_ctrl_cosim*.sv` | |
+
+`layout/floorplan.tcl` holds the floor plan that every block script reads, and `layout/draw.tcl`
+a few shared drawing procedures.
 
 ## Results
 
@@ -139,6 +145,90 @@ Only a run whose last line is SIGNOFF PASS is signed off. Both configurations ga
 that CI run. `signoff/pending` holds one item, the stretch sleep leakage (206.2 nA against 120 nA),
 which gates nothing.
 
+## Layout
+
+![The drawn macro: decoder strip on the left, 16 columns above their data registers, the dummy wordline row and the header along the bottom, the right channel and the VDDA bus at the top](doc/damrow.png)
+
+`make layout` draws every block and assembles the macro: `build/layout/damrow.gds` and its LEF
+abstract `build/layout/damrow.lef` (Magic's `lef write -hide`: every pin, and an obstruction over
+each layer used). Neither is committed. `doc/damrow.png` is drawn from the GDS by
+`doc/plots/damrow.py` (`make plots`), with the Metal5 stripes hatched.
+
+| Part | Size |
+|---|---|
+| macro | 78.00 x 75.05 um, 5853.9 um2 (damrow.area_um2 of `signoff/macro.toml`) |
+| column | 3.60 x 49.28 um, 177.4 um2 |
+| bitcell | 3.60 x 1.63 um, 5.87 um2, stepped in mirrored pairs that share the bitline and supply contacts |
+| data register | 3.60 x 14.65 um, 52.7 um2 |
+| decoder strip | 18.00 x 66.93 um, 1204.7 um2 |
+
+The floor plan (`layout/floorplan.tcl`) from the bottom edge: a 1.3 um pin strip; the header row
+across the whole width (HP in the middle, the decap either side, the always-on buffer beside HP),
+which feeds VDDP up a Metal4 track in every 3.6 um pitch; the dummy wordline row under the 16
+column pitches; the 16 data registers, each under its column; the 16 abutted columns; and the
+clamp's VDDA bus over the column tops. The decoder strip runs up the left side, its wordline
+drivers pitch-matched to the bitcell rows (two rows per 3.26 um mirrored pair) beside the array
+and its control block below them. The right channel, 2.4 um wide, holds the sense-enable chain
+and SAE driver at the dummy line's far end, the SLP spine from the header's buffer to the columns'
+SLP stripe and the array header, the VDD spine, and the clamp's devices beside the top of the
+array, each diode in its own NWell. Substrate and well ties are spread over every block
+(latchup_tie_distance, own script, on the flat macro).
+
+Signal pins are Metal4 at the bottom edge, each centred on a 0.48 um Metal4 track of the kit's
+technology LEF: the controls under the decoder strip and the header, D[i] and Q[i] under column i.
+VDD and VSS are Metal5 stripes across the whole width (two VDD, three VSS); TopMetal1 and
+TopMetal2 are free for the chip's grid. The datasheet's pin table gives every position.
+
+### Area
+
+The plan's table, redone from the drawn blocks. The array's share is its 256 bitcells, 1502 um2,
+26 % of the macro.
+
+| Part | Planned (um2) | Drawn (um2) |
+|---|---|---|
+| 16 columns, 57.6 x 49.28 um | 2840 | 2838.5 |
+| decoder strip beside the array (18.0 x 27.48 um) | 600 | 494.6 |
+| control block below it (18.0 x 39.45 um) | 300 | 710.1 |
+| 16 data registers, 57.6 x 14.65 um | 830 | 843.8 |
+| dummy wordline row, 57.6 x 3.0 um | 100 | 172.8 |
+| header row, 78.0 x 5.42 um (HP, buffer, 3 pF decap) | 450 (with the clamp) | 422.8 |
+| right channel, 2.4 x 66.93 um (SAE chain and driver, spines, clamp) | | 160.6 |
+| VDDA bus strip, 78.0 x 1.4 um | | 109.2 |
+| pin strip, 78.0 x 1.3 um | | 101.4 |
+| total | 5120 (aim at most 5500) | 5853.9 |
+
+The macro misses the aim of 5500 um2 by 354 um2 (6.4 %). The decoder needed a fifth tile column
+(its 61 gate tiles and seven 11.95 um flops), and the strips that the plan had not counted (pin
+jogs, the VDDA bus, the right channel) add 371 um2. The miss stands in `signoff/pending`.
+
+### Budgets
+
+Extraction is capacitance only, so the two budgets that hang on resistance rest on hand estimates
+from the drawn widths and the kit's figures (Magic's extraction rules for the kit: 88 mohm a square
+on Metal2 to Metal5 and 9 ohm a via at the typical corner, 103 mohm and 20 ohm at the high one). An
+RC extraction of the flat macro (Magic, about 25,500 resistors) was tried for a read at ss_cold
+and at ff_hot, but ngspice did not finish either read within signoff's 30 minutes, so no
+simulated figure stands beside the estimates.
+
+- Wordline, far end against near end, at most 50 ps at ss_cold. A WL is a Metal3 line 0.30 um
+  wide across the 16 columns (57.6 um, 192 squares, 20 ohm at the high corner) with 32 access
+  gates. Its load is 38 fF of wire (2.4 fF a column) and about 9 fF of gate, so the line's own
+  distributed delay is R C / 2 = 0.5 ps, and the poly stub to each gate (about 33 ohm in an RC
+  extraction of one column) adds far less. The far end follows the near end within about 1 ps,
+  and the WL's rise time is its driver's.
+- Supply drop from the header to the farthest column, at most 10 mV. The largest current a
+  column draws in a read is 0.26 mA, at ff_hot with its Q rising (a copy of the short read with a
+  current sensor in two columns' VDDP, build/runs/ir_ff, blocks extracted; the header then gives
+  2.1 mA in all). Column 15 is the farthest from HP, 37 um along the header's VDDP bus (Metal3,
+  2.0 um wide). If all 10 columns right of HP draw their peak at once, the bus drops
+  2.6 mA x 1.7 ohm / 2 = 2.2 mV, plus 0.6 mV in the 4 um between HP and them. Then, for column 15
+  alone at 0.26 mA: the bus-to-track Via3 (4 cuts, 5 ohm) 1.3 mV, its Metal4 VDDP track (0.38 um
+  wide, 24 um up to the sense amplifier, 6.4 ohm) 1.7 mV, and the one Via3 onto the sense
+  amplifier's lower VDDP stripe (20 ohm, with about 0.2 mA through it) 4.0 mV. In all 9.8 mV at
+  the high corner's resistances and 6.3 mV at the typical ones; the Metal3 VDDP stripes that join
+  the 16 columns' tracks share the last via's current with the neighbouring column and leave
+  some margin beyond that.
+
 ## Model
 
 `model/damrow.sv` is a real-number SystemVerilog model with the macro's signal pins (the corner,
@@ -212,6 +302,7 @@ Each is a patch that signoff applies to a copy of the project, and each must mak
 | `tests/faults/bitcell_pullup_length.patch` | the bitcell's pull-ups at the kit's minimum length | write_margin | moves the model's sleep leakage at ff_hot from 251.9 to 423.6 nA (+68 %), with the retention voltage from 661 to 580 mV; the write margin at sf_cold falls to 154.6 mV (30 samples) |
 | `tests/faults/sa_input_pair_width.patch` (`signoff/column.toml`) | one device of the drawn sense amplifier's input pair drawn wider | LVS | the layout no longer matches the schematic |
 | `tests/faults/ctrl_wl_en_armed.patch` | `state == ARMED` dropped from the wl_en assignment, so wl_en falls a cycle early | controller_bench | 1189 failures: every access launched at j is dropped |
+| `tests/faults/wl_driver_off_stripe.patch` (`signoff/macro.toml`) | the Metal3 line of word line 5's driver stops 0.6 um short of the decoder's right edge | LVS | WL5 of the decoder no longer reaches the columns' WL5 stripe; the flat macro fails LVS and passes DRC (checked by hand in a copy with the patch applied, `signoff run signoff/macro.toml --only drc,lvs`) |
 
 The effects were measured by hand, each in a copy of the project with its patch applied: the
 model bench at ff_hot and the write_trip bench at sf_cold with 30 samples
@@ -258,65 +349,50 @@ scripts under FLOW_HOME, the IHP kit under PDK_ROOT and signoff), two commands d
 
 ```
 make function    # builds the netlists and the controller, then the whole-macro function bench at tt
-make test        # the Tcl tests: search, butterfly, readers, combination, model, decks, controller, own rules
+make test        # the Tcl tests: search, butterfly, readers, combination, model, decks, controller, own rules, LEF reader
 ```
 
-`make layout` draws the column (Magic, `layout/column.tcl`) into `build/layout/column.gds`,
-`make signoff` runs both sign-offs, `make runtimes` prints the CPU time of each bench and corner
-of the last sign-off, `make flow` takes the controller through OpenROAD, `make crossings` the
-crossing runs and `make pin_timing` the pin setup and hold search, both outside CI, `make sizing`
-the searches, and `make plots` the datasheet plots and the picture of the column. The plots need
+`make layout` draws every block (Magic, one script a block in `layout/`) and assembles the macro
+into `build/layout/damrow.gds` with its LEF abstract `build/layout/damrow.lef`, `make signoff`
+runs the three sign-offs, `make runtimes` prints the CPU time of each bench and corner of the last
+sign-off, `make flow` takes the controller through OpenROAD, `make crossings` the crossing runs and
+`make pin_timing` the pin setup and hold search, both outside CI, `make sizing` the searches, and
+`make plots` the datasheet plots and the pictures of the column and the macro. The plots need
 gnuplot, which `make gnuplot` (called by `make plots`) installs from Debian as gnuplot-nox where it
 is missing, and KLayout's Python module in the interpreter that `PYTHON_EXE` names.
+`tclsh doc/pin_table.tcl` prints the datasheet's pin table from the LEF.
 
 signoff is a required tool: the project judges its figures with it and writes no checks of its
 own for what it checks, and only a run whose last line is SIGNOFF PASS is signed off. Beside it,
 `layout/own_rules.tcl` measures two of the kit's rules (LU.b and the wide-metal spacing) as the
-specification asks, and its figures are rows of `signoff/column.toml`.
+specification asks, and its figures are rows of `signoff/column.toml` (on the column) and of
+`signoff/macro.toml` (on the flat macro).
 
-CI (`.ci/run`) builds everything from source, runs `make test`, then `signoff run` on
-`signoff/damrow.toml` (one and a half slots a core) and `signoff/column.toml` (two slots) side by
-side, and prints the CPU time of each bench and corner. On a clean clone of commit 4f7ab97 with an
-empty HOME, on this machine's 8 cores and with nothing else running, it took 1506 s (25.1 min) and
-was green: both configurations gave SIGNOFF PASS, every planted fault was caught, and
-`signoff/pending` printed its one stretch item. That meets the aim of 30 minutes. The first
-landing of the extracted column took 2196 s (commit e4c5576), and commit 25a6003 1558 s; the cuts
-are in Design review findings (case L-R1) and Design failures.
+There are three configurations:
 
-The CPU time of that run, from `doc/runtimes.sh`. Every ngspice run is one thread, and a command
-bench (model, hold, the controller's) counts as one run over its life; while more runs were up
-than there are cores, each run is counted with its share of the cores over its life, so these
-figures are estimates:
+| Configuration | Kind | Blocks | What it signs off |
+|---|---|---|---|
+| `signoff/damrow.toml` | models | the six drawn leaf blocks, each extracted alone, and the gates and bitcell as schematic | every locked row of the specification, the project rows, three planted faults |
+| `signoff/column.toml` | analog | the six drawn leaf blocks, each with its layout | DRC and LVS of each block, the column's read access, the own rules on the column, the column's layout fault |
+| `signoff/macro.toml` | analog | damrow, flat | DRC, LVS and extraction of the whole macro, its LEF, read access on the flat macro, the own rules on the macro, the periphery's layout fault |
 
-| Bench | Runs | CPU-min |
-|---|---|---|
-| function, five corners | 5 | 14.5 to 16.6 each, 76.7 in all |
-| read, five corners, in each configuration | 10 | 4.5 to 5.8 each, 51.1 in all |
-| model, five corners (three block runs, the model in Icarus, a short read) | 5 | 3.3 to 3.7 each, 17.9 in all |
-| sleep at ff_hot | 1 | 12.5 |
-| supply at tt | 1 | 9.6 |
-| wake at ss_cold | 1 | 2.8 |
-| hold, 30 samples at ff_hot, ss_cold and fs_hot | 90 | 7.8 |
-| offset, butterfly and write_trip, 30 samples at five corners | 450 | 8.0 |
-| flow (OpenROAD, two threads), ctrl_bench, ctrl_reset | 3 | 0.9 |
-| in all | | 187.2 (162.4 for the macro, 24.8 for the column) |
-
-The model bench added 18 CPU-min. The hold bench paid for most of it: its butterfly sweeps had
-solved the 1536 devices of the array again at each of their 330 points, 19 s a sample at ff_hot,
-and now run in a deck of their own on the retention voltage that the first deck finds, 6 s a
-sample (22.3 CPU-min before, 7.8 now).
+CI_TEXT
 
 ## Documents
 
 - `doc/design_review.rst`: the review findings and what covers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/crossings.rst`: the crossing runs beyond the five corners, with each figure and its run.
-- `doc/column.png`: the drawn column.
+- `doc/damrow.png`, `doc/column.png`: the drawn macro and the drawn column.
+- `doc/attempts/`: the recorded attempts at a row that is not met yet, each with its run, its
+  change and its figure.
 - `doc/device_leakage.rst`: off-current of the sg13_lv devices against W and L.
 - `doc/bitcell_front.png`, `doc/sense_amp_front.png`, `doc/butterfly.png`: the fronts and the read
   and hold butterflies at fs_hot.
 - `doc/datasheet.rst`: pins, timing, the characteristics with the view and run of each figure.
 - `doc/pin_timing.rst`: pin setup and hold at ss_cold and ff_hot (`make pin_timing`).
 - `doc/sleep_wake.rst`, `doc/sleep_leakage.png`, `doc/wake.png`: sleep leakage against temperature
-  at 1.32 V and the wake-up waveform at ss_cold (`make macro_plots`).
-- `doc/read_access.png`: read access at each corner, schematic, extracted and model.
+  at 1.32 V and the wake-up waveform at ss_cold (`make macro_plots`), from the netlists of commit
+  4f7ab97, before the periphery was drawn.
+- `doc/read_access.png`: read access at each corner, blocks extracted, flat extracted macro and
+  model.
