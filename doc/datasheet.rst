@@ -36,11 +36,12 @@ PRE         input     high forces the bitline precharge on
 WL_EN       input     low holds every wordline low and clears the CE and WE registers
 =========== ========= ===========================================================================
 
-SLEEP, PRE and WL_EN swing to VDD. Every input passes a copy of the clock buffer before its
-register, so that flops on the same clock edge can launch it. The benches launch CE, WE, A and D
+SLEEP, PRE and WL_EN swing to VDD. Every registered input passes a pair of weak inverters before
+its flop, which holds it back past the flop's clock, so that flops on the same clock edge can
+launch it. The benches launch CE, WE, A and D
 from event-driven flops on the bench clock, each behind a kit buffer (sg13g2_buf_1), which change
 the pins 0.15 to 0.20 ns after CLK at tt, ss_cold and ff_hot, no later than sg13g2_dfrbp_1 flops
-(0.15 to 0.39 ns). These edges come from copies of the read deck run by hand to 60 ns at those
+(0.15 to 0.39 ns). These edges come from copies of the read deck run outside CI to 60 ns at those
 three corners, once with each kind of flop (the read decks of commits a600e1c and 25a6003, on the
 extracted-column netlist of an earlier local sign-off run); the copies are not kept.
 
@@ -50,7 +51,19 @@ the time from the pin's edge to the CLK edge, hold from the CLK edge to the pin'
 between 50 % points. Each figure is the worst of the pin group's two directions (Pin setup and
 hold gives every test and its runs):
 
-PIN_TIMING_TABLE
+========= ============= ============= ============= =============
+Pins      Setup,        Hold,         Setup,        Hold,
+          ss_cold (ns)  ss_cold (ns)  ff_hot (ns)   ff_hot (ns)
+========= ============= ============= ============= =============
+CE        0.339         -0.124        0.247         -0.127
+WE        0.368         -0.145        0.279         -0.158
+A[3:0]    0.421         -0.142        0.297         -0.158
+D[15:0]   0.343         -0.141        0.257         -0.177
+========= ============= ============= ============= =============
+
+Each is the last passing offset of its search, so the true bound lies within 20 ps on the
+failing side. The searches ran on the layout and netlists of commit 3623ac3, which the later
+commits keep.
 
 The macro claims a setup of at most 0.5 ns and a hold of at most -0.05 ns at every pin, rising and
 falling, at every corner; the two corners above are where the window sits latest and earliest.
@@ -133,10 +146,10 @@ An access is launched by the microcontroller's flops at edge n and performed in 
    Q, a read     ==================X=================
 
 The wordline rises t_clk_wl after the clock edge, the sense enable t_wl_sae after the wordline,
-and Q settles t_sae_q after that (at tt, 0.85, 0.26 and 0.43 ns from the model bench's block runs,
-drawn column with schematic periphery; the whole macro with its columns extracted reads 1.62 ns
-in all, read bench; both from the CI run of commit 4f7ab97). A write cycle moves the bitlines through the write drivers in the same high
-phase and leaves Q alone. Q holds the last word read through write and idle cycles.
+and Q settles t_sae_q after that (at tt, 1.11, 0.22 and 0.42 ns from the model bench's block runs
+on the blocks extracted; the read bench on the blocks gives 1.84 ns in all, and the flat macro
+1.86 ns; all from the CI run of commit 05eafcd). A write cycle moves the bitlines through the
+write drivers in the same high phase and leaves Q alone. Q holds the last word read through write and idle cycles.
 
 The controller has fixed latencies, so the microcontroller needs no handshake:
 
@@ -169,11 +182,11 @@ WL_EN low holds the CE and WE registers clear.
    Q         ==============================\_________ .. _____XXXXXXXXXXX==============
 
 The headers turn on at k, VDDP and the bitlines (held by PRE) come up within the half cycle, and
-the first access, launched at k, is read in cycle k+1: at ss_cold Q is valid 22.7 ns after edge k
-(wake bench, extracted columns, CI run of commit 4f7ab97). Q is low in sleep, but from the wake to
+the first access, launched at k, is read in cycle k+1: at ss_cold Q is valid 23.2 ns after edge k
+(wake bench, blocks extracted, CI run of commit 05eafcd). Q is low in sleep, but from the wake to
 the first read it is unknown: the SR latches come up with VDDP in either state (Q0 and Q1 both rise
-about 3 ns after edge k in the wake run at ss_cold behind ``doc/wake.png``, extracted columns,
-``build/plots/wake.ss_cold``).
+about 3 ns after edge k in the wake run at ss_cold behind ``doc/wake.png``, on the netlists of
+commit 4f7ab97 with the columns extracted, ``build/plots/wake.ss_cold``).
 
 The controller's reset must be held low across a rising edge of CLK. A shorter pulse while asleep
 can let PRE fall at the next falling edge before VDDP and the bitlines are up, and the first access
@@ -187,40 +200,46 @@ Characteristics
 Corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C),
 sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 85 C). Margins are mean minus three sigma of 30
 mismatch samples. Unless the Run column says otherwise, a figure comes from ``signoff run
-signoff/damrow.toml`` in the clean-clone CI run of commit 4f7ab97 (CI), from the bench named, and
-is the worst of the corners that its row runs. The view is the netlist behind the figure: the
-whole macro with its 16 columns extracted (extracted), a block on its schematic (schematic), or the
-real-number model with the parameters that the model bench's block runs gave at that corner
-(model).
+signoff/damrow.toml`` in the clean-clone CI run of commit 05eafcd (CI), from the bench named, and
+is the worst of the corners that its row runs. The view is the netlist behind the figure: the six
+drawn blocks, each extracted alone and joined by their top-level subcircuit (blocks), the whole
+macro extracted flat with the wires between its blocks (flat, from ``signoff run
+signoff/macro.toml``), a cell on its schematic (schematic), or the real-number model with the
+parameters that the model bench's block runs gave at that corner (model).
 
 ======================================== ============ ========== ======== ========== ========= ====================
 Parameter                                Limit        Value      Corner   Bench      View      Run
 ======================================== ============ ========== ======== ========== ========= ====================
-Read access, clock edge to valid Q       5 ns max     2.70 ns    ss_cold  read       extracted CI
-Read access, clock edge to valid Q                    2.57 ns    ss_cold  model      model     CI
-Model against the extracted short read   15 % max     4.95 %     fs_hot   model      model     CI
+Read access, clock edge to valid Q       5 ns max     3.12 ns    ss_cold  read       blocks    CI
+Read access, clock edge to valid Q       5 ns max     3.16 ns    ss_cold  read       flat      CI
+Read access, clock edge to valid Q                    2.96 ns    ss_cold  model      model     CI
+Model against the blocks' short read     15 % max     4.89 %     ss_cold  model      model     CI
 Read noise margin                        100 mV min   119.9 mV   ff_hot   butterfly  schematic CI
 Write margin (bitline write trip)        200 mV min   247.5 mV   ss_cold  write_trip schematic CI
-Hold margin at the retention voltage     50 mV min    109.6 mV   fs_hot   hold       schematic CI
-Sleep leakage                            300 nA max   206.2 nA   ff_hot   sleep      extracted CI
-Sleep leakage                                         251.9 nA   ff_hot   model      model     CI
-Retention voltage in sleep (VDDA)                     691 mV     ff_hot   sleep      extracted CI
-Retention voltage in sleep (VDDA)                     661 mV     ff_hot   model      schematic CI (sleep block)
-Wake-up to first valid read              30 ns max    22.7 ns    ss_cold  wake       extracted CI
-Wake-up to first valid read                           22.6 ns    ss_cold  model      model     CI
-Supply current, 50 MHz, reads and writes 80 uA max    71.0 uA    tt       supply     extracted CI
+Hold margin at the retention voltage     50 mV min    111.3 mV   fs_hot   hold       schematic CI
+Sleep leakage                            300 nA max   206.6 nA   ff_hot   sleep      blocks    CI
+Sleep leakage                                         252.2 nA   ff_hot   model      model     CI
+Retention voltage in sleep (VDDA)                     692 mV     ff_hot   sleep      blocks    CI
+Retention voltage in sleep (VDDA)                     662 mV     ff_hot   model      schematic CI (sleep block)
+Wake-up to first valid read              30 ns max    23.2 ns    ss_cold  wake       blocks    CI
+Wake-up to first valid read                           23.0 ns    ss_cold  model      model     CI
+Supply current, 50 MHz, reads and writes 80 uA max    92.2 uA    tt       supply     blocks    CI, not met
 Sense amplifier offset sigma             45 mV max    41.4 mV    ff_hot   offset     schematic CI
-Bitline split at SAE                     270 mV min   607.7 mV   sf_cold  read       extracted CI
-Function, write, sleep, wake, read back  0 errors     0          all five function   extracted CI
-Pin setup, CE WE A D                     0.5 ns max   0.113 ns   ff_hot   pin_timing extracted make pin_timing
-Pin hold, CE WE A D                      0 ns max     -0.003 ns  ss_cold  pin_timing extracted make pin_timing
+Bitline split at SAE                     270 mV min   512.0 mV   sf_cold  read       blocks    CI
+Function, write, sleep, wake, read back  0 errors     0          all five function   blocks    CI
+Pin setup, CE WE A D                     0.5 ns max   0.421 ns   ss_cold  pin_timing flat      make pin_timing
+Pin hold, CE WE A D                      -0.05 ns max -0.124 ns  ss_cold  pin_timing flat      make pin_timing
 ======================================== ============ ========== ======== ========== ========= ====================
 
-The stretch figures are 3.5 ns of access, which is met, and 120 nA of sleep leakage, which is not.
-The model's figures at each corner, and the read access of every view at every corner, are in the
-README's Results and Model sections. The model's sleep leakage is higher than the transistors'
-because it takes HP's off-current with VDDP at ground (20.4 nA) where the macro's VDDP floats, and
-its array sits at 661 mV against 691 mV.
+The supply current misses its limit by 12.2 uA. It was met at 71.0 uA while the periphery was a
+schematic with estimated wire loads, and the drawn decoder and data registers carry more wire than
+was estimated; the row stands in the sign-off's pending list as not met after three recorded
+attempts (README, Results). The stretch figures are 3.5 ns of access, which is met (3.16 ns on the
+flat macro), and 120 nA of sleep leakage, which is not. The model's figures at each corner, and
+the read access of every view at every corner, are in the README's Results and Model sections.
+The model's sleep leakage is higher than the transistors' because it takes HP's off-current with
+VDDP at ground (20.7 nA) where the macro's VDDP floats, and its array sits at 662 mV against
+692 mV.
 
 Controller, from the same CI run: ctrl_bench 0 failures, ctrl_reset 0 unknown outputs, and the
 OpenROAD flow routed with 0 violations, setup and hold slack 5.068 and 0.262 ns at the slow corner
@@ -276,7 +295,7 @@ Read and hold butterflies of the chosen cell at fs_hot.
 .. image:: read_access.png
 
 Read access at each corner: the blocks extracted one at a time, the flat extracted macro and the
-model (CI_RUN_TEXT).
+model, from the damrow and macro sign-offs of the CI run of commit 05eafcd.
 
 .. image:: sleep_leakage.png
 

@@ -48,7 +48,7 @@ Ordinary operation
        launch CE, WE, A and D from flops on the bench clock: sg13g2_dfrbp_1 at first, now
        event-driven flops behind kit buffers, which change the pins no later than the kit flops
        did (0.15 to 0.20 ns after CLK against 0.15 to 0.39 ns at tt, ss_cold and ff_hot, from
-       copies of the read deck run by hand to 60 ns with each kind of flop).
+       copies of the read deck run outside CI to 60 ns with each kind of flop).
      - function and read benches at every corner, pins launched by flops on the bench clock
    * - O5
      - The flow bench printed figures under names that the locked rows do not use.
@@ -190,7 +190,7 @@ These are the cases that review raised, with what covers each now.
 
        Second cut, after a clean-clone CI of 2196 s: the 22 kit flops that launched the pins
        (748 of the 4022 transistors, 19 % of the time of the function bench's first 120 ns at tt,
-       from ``rusage all`` on copies of that deck run by hand with and without them)
+       from ``rusage all`` on copies of that deck run outside CI with and without them)
        became event-driven flops behind kit buffers, with 22 sg13g2_inv_1 on the clock for their
        clock pins; and the whole macro's sign-off got one and a half slots a core, since its
        sleep run, started in row order behind 360 mismatch samples, had ended the run nearly
@@ -250,7 +250,8 @@ the last landing raised four repairs (R1 to R4). These are the cases, with what 
        damrow; the decks include ``cells/damrow.sp``. Only ``signoff/macro.toml`` lists damrow,
        flat.
      - every row of ``signoff/damrow.toml`` and ``signoff/column.toml`` judged on its cells in
-       CI_RUN, and every one met except supply_current, which stands in ``signoff/pending``
+       the CI run of commit 05eafcd, and every one met except supply_current, which stands in
+       ``signoff/pending``
    * - M2
      - CI does not fit 30 minutes once the flat macro's runs and the extracted periphery are added.
      - high
@@ -261,7 +262,8 @@ the last landing raised four repairs (R1 to R4). These are the cases, with what 
        holds against the model. At ss_cold on the flat macro it gave 3.303 ns against 3.312 ns
        for the whole read bench, in 1.9 min against 4.4 min. ``signoff/damrow.toml`` keeps the
        whole read bench, which also measures the bitline split.
-     - README, Commands: CI time and the CPU time of each bench and corner, from CI_RUN
+     - README, Commands: CI time and the CPU time of each bench and corner, from the CI run of
+       commit 05eafcd
    * - M3
      - The hold test moved CE and WE in one direction only; a rising CE or WE takes the fast edge
        of the input delay pair, so a read could become a write of D.
@@ -270,7 +272,8 @@ the last landing raised four repairs (R1 to R4). These are the cases, with what 
        CE, 0.4 um for WE, A and D), so both edges are held back alike. The pin timing bench moves
        every pin rising and falling, for setup and for hold, in four decks (CE, WE, A, D), and the
        eight searches run on the flat extracted macro.
-     - ``make pin_timing`` at ss_cold and ff_hot (Pin setup and hold): hold at most HOLD_WORST
+     - ``make pin_timing`` at ss_cold and ff_hot (Pin setup and hold): hold at most -0.124 ns and
+       setup at most 0.421 ns for every pin and both edges (commit 3623ac3)
    * - M4
      - A drawn cell that does not match one subcircuit device for device fails LVS at every
        corner (the read gate in the decoder's cell, the header and clamp 60 um apart in one

@@ -166,7 +166,7 @@ supply at tt gave the same figures within 0.7 %, but the function bench at ff_ho
 signoff/damrow.toml``). Gear with a 1 ns ceiling, and trapezoidal with a 0.2 ns ceiling, both
 passed that point, so the undamped trapezoidal rule rang on a step that it could not shorten
 enough. The function bench now runs with ``xmu=0.45``, a small share of backward Euler, and reads
-0 errors at all five corners with VDDA at tt at 699.2 mV as under gear (the same deck run by hand
+0 errors at all five corners with VDDA at tt at 699.2 mV as under gear (the same deck run outside CI
 at each corner). The function bench also printed ``errors = 0`` after its measures had failed;
 signoff voids such a run on the ngspice error, which is what caught it.
 

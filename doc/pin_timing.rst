@@ -87,4 +87,48 @@ beside it as ``runN.offsets``).
 Results
 -------
 
-RESULTS_TABLE
+Commit 3623ac3, ``make pin_timing`` (the table is ``tclsh char/pin_timing.tcl --table ss_cold
+ff_hot``). Pass is the last passing offset at the pin and Fail the first failing one, each with
+its run under ``build/pin_timing/CORNER/GROUP/``:
+
+======= ============= ===== ========= ========= ========= =========
+Corner  Test          Kind  Pass (ns) Fail (ns) Pass run  Fail run
+======= ============= ===== ========= ========= ========= =========
+ss_cold ce_setup_rise setup 0.339     0.320     run7      run6
+ss_cold ce_hold_fall  hold  -0.124    -0.143    run5      run7
+ss_cold ce_setup_fall setup 0.280     0.261     run5      run7
+ss_cold ce_hold_rise  hold  -0.319    -0.340    run6      run7
+ss_cold we_setup_rise setup 0.368     0.348     run7      run6
+ss_cold we_hold_fall  hold  -0.145    -0.164    run5      run7
+ss_cold we_setup_fall setup 0.164     0.145     run7      run5
+ss_cold we_hold_rise  hold  -0.347    -0.367    run6      run7
+ss_cold a_setup_rise  setup 0.365     0.344     run7      run6
+ss_cold a_hold_rise   hold  -0.187    -0.206    run6      run7
+ss_cold a_setup_fall  setup 0.421     0.400     run6      run7
+ss_cold a_hold_fall   hold  -0.142    -0.162    run5      run7
+ss_cold d_setup_fall  setup 0.340     0.321     run6      run7
+ss_cold d_hold_fall   hold  -0.141    -0.161    run5      run7
+ss_cold d_setup_rise  setup 0.343     0.324     run6      run7
+ss_cold d_hold_rise   hold  -0.145    -0.164    run5      run7
+ff_hot  ce_setup_rise setup 0.226     0.206     run6      run7
+ff_hot  ce_hold_fall  hold  -0.127    -0.147    run7      run6
+ff_hot  ce_setup_fall setup 0.247     0.227     run7      run6
+ff_hot  ce_hold_rise  hold  -0.206    -0.226    run7      run6
+ff_hot  we_setup_rise setup 0.279     0.259     run5      run7
+ff_hot  we_hold_fall  hold  -0.158    -0.179    run6      run7
+ff_hot  we_setup_fall setup 0.199     0.178     run2      run7
+ff_hot  we_hold_rise  hold  -0.259    -0.279    run7      run5
+ff_hot  a_setup_rise  setup 0.277     0.257     run5      run7
+ff_hot  a_hold_rise   hold  -0.178    -0.198    run7      run2
+ff_hot  a_setup_fall  setup 0.297     0.277     run7      run5
+ff_hot  a_hold_fall   hold  -0.158    -0.177    run6      run7
+ff_hot  d_setup_fall  setup 0.257     0.237     run7      run6
+ff_hot  d_hold_fall   hold  -0.177    -0.196    run7      run2
+ff_hot  d_setup_rise  setup 0.257     0.237     run7      run6
+ff_hot  d_hold_rise   hold  -0.177    -0.197    run7      run2
+======= ============= ===== ========= ========= ========= =========
+
+Every pin meets both claims at both corners, rising and falling. The latest setup is 0.421 ns
+(A falling at ss_cold) against 0.5 ns, and the latest hold -0.124 ns (CE falling at ss_cold, and
+-0.127 ns for the same test at ff_hot) against -0.05 ns, so each claim holds with at least 0.07 ns
+to spare.

@@ -62,88 +62,102 @@ a few shared drawing procedures.
 
 ## Results
 
-The figures come from the whole sign-off, `signoff run signoff/damrow.toml` and
-`signoff run signoff/column.toml` (their tables are `build/signoff/NAME/spec/table.md`), in the
-clean-clone CI run of commit 4f7ab97 (below, under Commands), whose netlists, benches, model,
-controller and layout this commit keeps unchanged. Both gave SIGNOFF PASS. The whole-macro benches
-(function, read, sleep, wake, supply, and the model bench's short read) simulate the 16 columns
-extracted from `layout/column.tcl` (capacitance only) with the periphery as schematic with
-estimated wire loads; signoff's table marks them "on the schematic" because the kit cells of the
-benches (the clock buffer, the pin drivers, the inverters that stand for the microcontroller
-flops' clock pins, and the Q loads) have no layout. The bitcell, sense amplifier and sleep header
-benches (butterfly, write_trip, hold, offset) are on the schematic. A row over several corners
-gives its worst corner.
+The figures come from the clean-clone CI run of commit 05eafcd (below, under Commands), whose
+netlists, benches, model, controller and layout this commit keeps unchanged. Three sign-offs ran
+side by side: `signoff run signoff/damrow.toml`, `signoff/column.toml` and `signoff/macro.toml`
+(their tables are `build/signoff/NAME/spec/table.md`). column.toml and macro.toml gave SIGNOFF
+PASS. damrow.toml gave SIGNOFF OPEN, not a sign-off: every row is met except supply_current,
+92.2 uA against 80 uA, which stands in `signoff/pending` as not met after three recorded
+attempts (Design failures, "The drawn periphery's wire raised the supply current past its
+limit").
 
-| Row | Limit | Figure | Corner | Bench |
-|---|---|---|---|---|
-| function_typical | 0 bits | 0 bits, extracted column | tt | function |
-| function | 0 bits | 0 bits at each of the five corners, extracted column | all | function |
-| read_access | at most 5 ns | 2.70 ns, extracted column (1.62 ns at tt) | ss_cold | read |
-| read_access_stretch | at most 3.5 ns | 2.70 ns, extracted column | ss_cold | read |
-| read_noise_margin, mean - 3 sigma | at least 100 mV | 119.9 mV, worst of five corners, schematic | ff_hot | butterfly, 30 samples |
-| write_margin, mean - 3 sigma | at least 200 mV | 247.5 mV, worst of five corners, schematic | ss_cold | write_trip, 30 samples |
-| hold_margin, mean - 3 sigma | at least 50 mV | 127.6 mV (234.2 mV at ff_hot), schematic | ss_cold | hold, 30 samples |
-| sleep_leakage | at most 300 nA | 206.2 nA, extracted column | ff_hot | sleep |
-| sleep_readback | 0 bits | 0 bits, extracted column | ff_hot | sleep |
-| sleep_leakage_stretch | at most 120 nA | 206.2 nA, not met | ff_hot | sleep |
-| wake_up | at most 30 ns | 22.7 ns, extracted column | ss_cold | wake |
-| supply_current | at most 80 uA | 71.0 uA, extracted column | tt | supply |
-| model_access | at most 15 % | 4.95 %, model against the extracted column (3.8 to 4.9 % over the five corners) | fs_hot | model |
-| controller_bench | 0 checks | 0 failed | | ctrl_bench |
-| controller_reset | 0 outputs | 0 unknown | | ctrl_reset |
-| controller_route | 0 violations | 0 | | flow |
-| controller_setup_slow, controller_hold_slow | at least 0 ns | 5.068 ns, 0.262 ns | slow, 5 % derate | flow |
-| controller_setup_fast, controller_hold_fast | at least 0 ns | 5.620 ns, 0.161 ns | fast, 5 % derate | flow |
-| offset_sigma (project row) | at most 45 mV | 41.4 mV, worst of five corners, schematic | ff_hot | offset, 30 samples |
-| split_six_sigma (project row) | at least 270 mV | 607.7 mV, extracted column, worst of five corners | sf_cold | read |
-| hold_margin_fs_hot (project row) | at least 50 mV | 109.6 mV, schematic | fs_hot | hold, 30 samples |
-| column DRC and LVS (`signoff/column.toml`) | clean | clean, drawn layout | | KLayout deck of the kit, Netgen |
-| latchup_tie_distance and the four wide-metal rows (project rows) | 0 violations | 0 each, drawn layout | | rules (`layout/own_rules.tcl`) |
-| planted faults | each caught | 4 of 4 caught (3 in `signoff/damrow.toml`, 1 in `signoff/column.toml`) | | see Planted faults |
+Each whole-macro figure names its view:
+
+- blocks extracted: the six drawn leaf blocks (column, decoder, sense-enable delay, data register,
+  header, clamp), each extracted alone from its layout (capacitance only) and joined by
+  `cells/damrow.sp`, so the wires between the blocks are left out. This is the view of
+  `signoff/damrow.toml` (function, read, sleep, wake, supply and the model bench) and of
+  `signoff/column.toml` (its short read).
+- flat macro: the whole macro extracted flat from `build/layout/damrow.gds`, with the wires
+  between its blocks, in `signoff/macro.toml` (the short read).
+- schematic: a cell alone on its subcircuit (the bitcell and sense amplifier benches butterfly,
+  write_trip, hold and offset).
+
+signoff's table marks the blocks-extracted figures "on the schematic" because the kit cells of
+the benches (the clock buffer, the pin drivers, the inverters that stand for the microcontroller
+flops' clock pins, and the Q loads) have no layout. A row over several corners gives its worst
+corner.
+
+| Row | Limit | Figure | View | Corner | Bench |
+|---|---|---|---|---|---|
+| function_typical | 0 bits | 0 bits | blocks extracted | tt | function |
+| function | 0 bits | 0 bits at each of the five corners | blocks extracted | all | function |
+| read_access | at most 5 ns | 3.121 ns (1.836 ns at tt) | blocks extracted | ss_cold | read |
+| read_access (`signoff/macro.toml`) | at most 5 ns | 3.159 ns (1.855 ns at tt) | flat macro | ss_cold | read (short) |
+| read_access_stretch | at most 3.5 ns | 3.121 ns, and 3.159 ns on the flat macro | both | ss_cold | read |
+| read_noise_margin, mean - 3 sigma | at least 100 mV | 119.9 mV | schematic | ff_hot | butterfly, 30 samples |
+| write_margin, mean - 3 sigma | at least 200 mV | 247.5 mV | schematic | ss_cold | write_trip, 30 samples |
+| hold_margin, mean - 3 sigma | at least 50 mV | 127.6 mV (235.7 mV at ff_hot) | schematic | ss_cold | hold, 30 samples |
+| sleep_leakage | at most 300 nA | 206.6 nA | blocks extracted | ff_hot | sleep |
+| sleep_readback | 0 bits | 0 bits | blocks extracted | ff_hot | sleep |
+| sleep_leakage_stretch | at most 120 nA | 206.6 nA, not met (stretch, gates nothing) | blocks extracted | ff_hot | sleep |
+| wake_up | at most 30 ns | 23.16 ns | blocks extracted | ss_cold | wake |
+| supply_current | at most 80 uA | 92.2 uA, not met, in `signoff/pending` | blocks extracted | tt | supply |
+| model_access | at most 15 % | 4.89 %, model against the short read on the blocks (3.5 to 4.9 % over the five corners) | model | ss_cold | model |
+| controller_bench | 0 checks | 0 failed | | | ctrl_bench |
+| controller_reset | 0 outputs | 0 unknown | | | ctrl_reset |
+| controller_route | 0 violations | 0 | | | flow |
+| controller_setup_slow, controller_hold_slow | at least 0 ns | 5.068 ns, 0.262 ns | | slow, 5 % derate | flow |
+| controller_setup_fast, controller_hold_fast | at least 0 ns | 5.620 ns, 0.161 ns | | fast, 5 % derate | flow |
+| offset_sigma (project row) | at most 45 mV | 41.4 mV | schematic | ff_hot | offset, 30 samples |
+| split_six_sigma (project row) | at least 270 mV | 512.0 mV | blocks extracted | sf_cold | read |
+| hold_margin_fs_hot (project row) | at least 50 mV | 111.3 mV | schematic | fs_hot | hold, 30 samples |
+| DRC and LVS of the six blocks (`signoff/column.toml`) and of the flat macro (`signoff/macro.toml`) | clean | clean, extraction passed | drawn layout | | KLayout deck of the kit, Netgen, Magic |
+| LEF (`signoff/macro.toml`) | signoff's lef check | passed | drawn layout | | `build/layout/damrow.lef` |
+| latchup_tie_distance and the four wide-metal rows (project rows, on the column and on the flat macro) | 0 violations | 0 each | drawn layout | | rules (`layout/own_rules.tcl`) |
+| planted faults | each caught | 5 of 5 caught (3 in `signoff/damrow.toml`, 1 in `signoff/column.toml`, 1 in `signoff/macro.toml`) | | | see Planted faults |
 
 The design holds no feedback amplifier and no self-biased block: the clamp is a diode stack that
 its own leakage biases, and the sense amplifier is a clocked latch. No stability or start-up row
 applies.
 
-The hold figures changed with this commit's hold bench, whose butterfly runs without the array
-(`benches/hold.tcl`): the nominal margin is the same (263.84 mV at ff_hot before and after), but
-each sample's cell now takes its mismatch draw in the smaller deck, so the samples are new ones
-(fs_hot 112.3 mV before, 109.6 mV now; ss_cold 119.2 and 127.6 mV). Every other figure of the
-table is the same as in the CI run of commit 25a6003.
+Read access at each corner, clock edge to the last Q bit, in the same CI run. The extracted
+column's figure is the short read of `signoff/column.toml` (word 1, then word 2 with every bit
+toggling) on the blocks extracted, and the flat macro's the same short read on the macro extracted
+flat. The read bench of `signoff/damrow.toml` reads more words on the same blocks, and the model
+bench's short read on them is the figure that the model is held against. The model's figure is
+`model_access_ns` of the model bench.
 
-Read access at each corner, clock edge to the last Q bit. The schematic column has no wire of its
-own since its ideal bitline loads were taken out, and its bitcells no junction area, so it reads
-faster than the drawn one. The two extracted figures are the same bench on the same extraction and
-differ by up to 0.8 %: the column's subcircuit is the same in both decks, but the periphery reaches
-ngspice from signoff's netlist in one and from the deck's own includes in the other. The cause of
-the difference was not traced further. The model's figure is `model_access_ns` of the model bench,
-and the short read that it is held against equals the read bench within 0.4 % at every corner.
-
-| Corner | Schematic column | Extracted, `signoff/column.toml` | Extracted, `signoff/damrow.toml` | Short read of the model bench, extracted | Model |
+| Corner | Extracted column, short read (`column.toml`) | Blocks extracted, read (`damrow.toml`) | Blocks extracted, short read of the model bench | Flat macro, short read (`macro.toml`) | Model |
 |---|---|---|---|---|---|
-| tt | 1.506 ns | 1.605 ns | 1.617 ns | 1.613 ns | 1.544 ns |
-| ss_cold | 2.507 ns | 2.682 ns | 2.700 ns | 2.697 ns | 2.573 ns |
-| ff_hot | 1.037 ns | 1.098 ns | 1.106 ns | 1.103 ns | 1.061 ns |
-| sf_cold | 1.928 ns | 2.048 ns | 2.063 ns | 2.058 ns | 1.966 ns |
-| fs_hot | 1.940 ns | 2.079 ns | 2.092 ns | 2.085 ns | 1.982 ns |
+| tt | 1.818 ns | 1.836 ns | 1.829 ns | 1.855 ns | 1.748 ns |
+| ss_cold | 3.096 ns | 3.121 ns | 3.114 ns | 3.159 ns | 2.962 ns |
+| ff_hot | 1.219 ns | 1.232 ns | 1.227 ns | 1.245 ns | 1.184 ns |
+| sf_cold | 2.326 ns | 2.349 ns | 2.339 ns | 2.377 ns | 2.235 ns |
+| fs_hot | 2.368 ns | 2.391 ns | 2.382 ns | 2.416 ns | 2.267 ns |
 
-Schematic runs: `signoff sim signoff/damrow.toml read --corner C --schematic --at column_view=0`,
-on the benches of commit 25a6003 (`build/runs/flops_read_sch_C`), which this commit keeps. The
-other columns: the two sign-offs of the CI run of commit 4f7ab97, each at all five corners.
-`doc/read_access.png` is made from them by `doc/read_access.tcl` (`make plots`).
+The flat macro's short read is 1.4 to 2.2 % slower than the same read on the blocks extracted one
+at a time, since it also carries the wires between the blocks. The column's and the model bench's
+short reads are the same deck on the same blocks and differ by up to 0.7 %: the column's subcircuit is the same in both,
+but the periphery reaches ngspice from signoff's netlist in one and from the deck's own includes
+in the other; the cause was not traced further. `doc/read_access.png` is made from the damrow and
+macro sign-offs by `doc/read_access.tcl` (`make plots`).
 
-![Read access at each corner: schematic column, extracted column and model](doc/read_access.png)
+![Read access at each corner: blocks extracted, flat extracted macro and model](doc/read_access.png)
 
 The drawn column (`doc/column.png`, made by `doc/plots/column.py` from `build/layout/column.gds`)
 is 3.60 um x 49.28 um, 177.4 um2, and the bitcell 3.60 um x 1.63 um, 5.87 um2, stepped in mirrored
-pairs that share the bitline and supply contacts (`signoff run signoff/column.toml`,
-column.area_um2, and `layout/column.tcl`).
+pairs that share the bitline and supply contacts (`layout/column.tcl`). The schematic bitcell
+carries junctions too, since the kit's sg13_lv subcircuit computes as, ad, ps and pd from w and ng
+where they are not given; what the drawn column adds is the bitline's wire, 9.4 fF a bitline, and
+its drain areas differ little from the kit's estimate (1.08 against 1.03 um2 a bitline).
 
 ![The drawn column, bitcells on the left, then precharge, write driver and sense amplifier](doc/column.png)
 
-Only a run whose last line is SIGNOFF PASS is signed off. Both configurations gave SIGNOFF PASS in
-that CI run. `signoff/pending` holds one item, the stretch sleep leakage (206.2 nA against 120 nA),
-which gates nothing.
+Only a run whose last line is SIGNOFF PASS is signed off. In that CI run column.toml and
+macro.toml were signed off; damrow.toml was not, because of supply_current. `signoff/pending`
+also holds two figures that gate nothing: the stretch sleep leakage (206.6 nA against 120 nA)
+and the macro's area against the floor plan's aim.
 
 ## Layout
 
@@ -250,37 +264,39 @@ The model bench (`benches/model.tcl`) is a command bench of `signoff/damrow.toml
 every corner. It takes the ten parameters from three block runs at that corner, each through
 signoff's header and netlist:
 
-- timing (`benches/model_timing.sp`): the decoder with its wire loads, the sense-enable delay, and
-  one drawn column with its own bitcells for SAE to Q, as the slower of a falling and a rising Q.
-  The other 15 columns are there as wordline and SAE loads.
+- timing (`benches/model_timing.sp`): the decoder, the sense-enable delay and one column, each
+  extracted from its layout as in the whole-macro benches, with the column's own bitcells for SAE
+  to Q, as the slower of a falling and a rising Q. The other 15 columns are there as wordline and
+  SAE loads.
 - sleep (`benches/model_sleep.sp`): the header, clamp and array at their sleep operating point,
   which give the retention voltage, the array's current, HP's off-current with VDDP at ground, and
   the always-on gates.
 - wake (`benches/model_wake.sp`): the header with the 16 drawn columns on VDDA and VDDP, from the
   sleep state, SLEEP falling while PRE holds the precharge on.
 
-Icarus then runs the model with those parameters (`benches/model_top.sv` times a read and a wake),
-and a short read of the whole macro on the configuration's column is the reference
+The block runs take the same extractions as the whole-macro benches, so the model follows the
+drawing. Icarus then runs the model with those parameters (`benches/model_top.sv` times a read and
+a wake), and a short read of the whole macro on the configuration's blocks is the reference
 (`benches/model_read.sp`, words 1 then 2 from the stored state, every bit toggling in the second
 access). model.access_error_pct is the model's read access against that read. The short read
-equals the read bench's access within 0.4 % at every corner:
+is within 0.5 % of the read bench's access at every corner (3.114 against 3.121 ns at ss_cold):
 
-| Corner | t_clk_wl | t_wl_sae | t_sae_q | Model access | Short read, extracted | Error | Ramp (header, VDDP, bitlines) | Model wake-up | Retention voltage | Model sleep leakage |
+| Corner | t_clk_wl | t_wl_sae | t_sae_q | Model access | Short read, blocks extracted | Error | Ramp (header, VDDP, bitlines) | Model wake-up | Retention voltage | Model sleep leakage |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.848 ns | 0.264 ns | 0.433 ns | 1.544 ns | 1.613 ns | 4.26 % | 2.16 ns | 21.54 ns | 702 mV | 2.9 nA |
-| ss_cold | 1.370 ns | 0.460 ns | 0.742 ns | 2.573 ns | 2.697 ns | 4.59 % | 2.74 ns | 22.57 ns | 567 mV | 0.04 nA |
-| ff_hot | 0.595 ns | 0.180 ns | 0.286 ns | 1.061 ns | 1.103 ns | 3.77 % | 1.86 ns | 21.06 ns | 661 mV | 251.9 nA |
-| sf_cold | 1.052 ns | 0.351 ns | 0.563 ns | 1.966 ns | 2.058 ns | 4.45 % | 2.23 ns | 21.97 ns | 635 mV | 0.3 nA |
-| fs_hot | 1.106 ns | 0.333 ns | 0.543 ns | 1.982 ns | 2.085 ns | 4.95 % | 2.88 ns | 21.98 ns | 388 mV | 63.3 nA |
+| tt | 1.113 ns | 0.216 ns | 0.419 ns | 1.748 ns | 1.829 ns | 4.45 % | 2.13 ns | 21.75 ns | 702 mV | 2.9 nA |
+| ss_cold | 1.855 ns | 0.394 ns | 0.713 ns | 2.962 ns | 3.114 ns | 4.89 % | 2.71 ns | 22.96 ns | 567 mV | 0.03 nA |
+| ff_hot | 0.753 ns | 0.145 ns | 0.286 ns | 1.184 ns | 1.227 ns | 3.54 % | 1.81 ns | 21.18 ns | 662 mV | 252.2 nA |
+| sf_cold | 1.388 ns | 0.299 ns | 0.548 ns | 2.235 ns | 2.339 ns | 4.46 % | 2.21 ns | 22.24 ns | 635 mV | 0.3 nA |
+| fs_hot | 1.458 ns | 0.273 ns | 0.536 ns | 2.267 ns | 2.382 ns | 4.82 % | 2.83 ns | 22.27 ns | 388 mV | 63.3 nA |
 
-Figures of the model bench in the CI run of commit 4f7ab97 (`build/signoff/damrow/spec/model/C/`).
-The model reads 4 to 5 % short at every corner; most of it is the wordline-to-SAE stage, 0.46 ns in
-the block run against 0.52 ns in the whole macro at ss_cold, whose VDDP droops under 16 columns.
-Beside the transistors: wake-up at ss_cold is 22.57 ns in the model and 22.69 ns in the wake bench;
-sleep leakage at ff_hot is 251.9 nA in the model and 206.2 nA in the sleep bench, because the model
-holds VDDP at ground for HP's off-current (20.4 nA) and its array sits at a retention voltage of
-661 mV against the sleep bench's 691 mV. The model wakes in time at every corner: its ramp is at
-most 2.88 ns against the 10 ns half period.
+Figures of the model bench in the CI run of commit 05eafcd (`build/signoff/damrow/spec/model/C/`).
+The model reads 3.5 to 4.9 % short at every corner. With the periphery drawn, the clock-to-WL stage
+is the largest (1.86 ns of 2.96 ns at ss_cold, against 1.37 ns with the schematic decoder and its
+estimated wire loads). Beside the transistors: wake-up at ss_cold is 22.96 ns in the model and
+23.16 ns in the wake bench; sleep leakage at ff_hot is 252.2 nA in the model and 206.6 nA in the
+sleep bench, because the model holds VDDP at ground for HP's off-current (20.7 nA) and its array
+sits at a retention voltage of 662 mV against the sleep bench's 692 mV. The model wakes in time at
+every corner: its ramp is at most 2.83 ns against the 10 ns half period.
 
 ## Controller
 
@@ -290,7 +306,7 @@ most 2.88 ns against the 10 ns half period.
 | ctrl_reset (`benches/ctrl_reset.sv`) | Eight controllers from an all-X start, reset asserted and released in either clock phase with sleep_req unknown or random, every output sampled after assertion, over the held edges and for ten cycles after release | unknown_outputs |
 | flow (`flow/run.sh`) | `rtl/damrow_ctrl.sv` through the kit's stock OpenROAD flow (ihp-sg13g2, two cores) to a routed block, then setup and hold timed at the slow and at the fast corner, one corner a session, each with a 5 % derate (`set_timing_derate -early 0.95 -late 1.05`). pre, the AND of a rising-edge and a falling-edge flop, is kept as one gate (`flow/keep.tcl`) and checked in the routed design | route_violations and the four slacks |
 
-`tclsh benches/ctrl.tcl bench` (or `reset`) and `make flow` run them by hand.
+`tclsh benches/ctrl.tcl bench` (or `reset`) and `make flow` run them outside CI.
 
 ## Planted faults
 
@@ -302,9 +318,9 @@ Each is a patch that signoff applies to a copy of the project, and each must mak
 | `tests/faults/bitcell_pullup_length.patch` | the bitcell's pull-ups at the kit's minimum length | write_margin | moves the model's sleep leakage at ff_hot from 251.9 to 423.6 nA (+68 %), with the retention voltage from 661 to 580 mV; the write margin at sf_cold falls to 154.6 mV (30 samples) |
 | `tests/faults/sa_input_pair_width.patch` (`signoff/column.toml`) | one device of the drawn sense amplifier's input pair drawn wider | LVS | the layout no longer matches the schematic |
 | `tests/faults/ctrl_wl_en_armed.patch` | `state == ARMED` dropped from the wl_en assignment, so wl_en falls a cycle early | controller_bench | 1189 failures: every access launched at j is dropped |
-| `tests/faults/wl_driver_off_stripe.patch` (`signoff/macro.toml`) | the Metal3 line of word line 5's driver stops 0.6 um short of the decoder's right edge | LVS | WL5 of the decoder no longer reaches the columns' WL5 stripe; the flat macro fails LVS and passes DRC (checked by hand in a copy with the patch applied, `signoff run signoff/macro.toml --only drc,lvs`) |
+| `tests/faults/wl_driver_off_stripe.patch` (`signoff/macro.toml`) | the Metal3 line of word line 5's driver stops 0.6 um short of the decoder's right edge | LVS | WL5 of the decoder no longer reaches the columns' WL5 stripe; the flat macro fails LVS and passes DRC (checked outside CI in a copy with the patch applied, `signoff run signoff/macro.toml --only drc,lvs`) |
 
-The effects were measured by hand, each in a copy of the project with its patch applied: the
+The effects were measured outside CI, each in a copy of the project with its patch applied: the
 model bench at ff_hot and the write_trip bench at sf_cold with 30 samples
 (`signoff sim signoff/damrow.toml model --corner ff_hot`, `... write_trip --corner sf_cold`), and
 `tclsh benches/ctrl.tcl bench`. Without the patch the same model run gives 251.9 nA and 661 mV
@@ -331,16 +347,17 @@ least energy: bitcell row 1 with sense amplifier row 13.
 
 | Figure | Predicted by `sizing/macro.tcl` | Transistors |
 |---|---|---|
-| Access time at ss_cold | 1.49 ns | 2.69 ns (read bench, extracted column) |
-| Energy per access at tt | 1.30 pJ | 1.70 pJ (71.0 uA x 1.2 V / 50 MHz, supply bench, alternating reads and writes, extracted column) |
-| Sleep leakage at ff_hot | 267 nA (cells at 0.93 nA with bitlines at ground, plus 30 nA of periphery) | 206.2 nA (sleep bench, bitlines floating, extracted column) |
+| Access time at ss_cold | 1.49 ns | 3.12 ns (read bench, blocks extracted) |
+| Energy per access at tt | 1.30 pJ | 2.21 pJ (92.2 uA x 1.2 V / 50 MHz, supply bench, alternating reads and writes, blocks extracted) |
+| Sleep leakage at ff_hot | 267 nA (cells at 0.93 nA with bitlines at ground, plus 30 nA of periphery) | 206.6 nA (sleep bench, bitlines floating, blocks extracted) |
 
 The access prediction took 0.80 ns from the clock pin to the wordline, an estimate made before the
-decoder was built. On transistors the wordline rises 1.35 ns after the clock at ss_cold (read
-bench, extracted column, whose wordline carries 2.4 fF of wire in each of the 16 columns), and the
-sense enable, which a dummy wordline with
-the same load times, waits longer than six offset budgets need (the split is 608 mV at sf_cold,
-where 270 mV would do). Together these make up most of the difference.
+decoder was built. On the drawn blocks the wordline rises 1.86 ns after the clock at ss_cold (the
+model bench's timing run, blocks extracted), and the sense enable, which a dummy wordline with the
+same load times, waits longer than six offset budgets need (the split is 512 mV at sf_cold, where
+270 mV would do). Together these make up most of the difference. The energy prediction left out
+the periphery's wire, which the drawn decoder and data registers carry (Design failures, "The
+drawn periphery's wire raised the supply current past its limit").
 
 ## Commands
 
@@ -376,7 +393,41 @@ There are three configurations:
 | `signoff/column.toml` | analog | the six drawn leaf blocks, each with its layout | DRC and LVS of each block, the column's read access, the own rules on the column, the column's layout fault |
 | `signoff/macro.toml` | analog | damrow, flat | DRC, LVS and extraction of the whole macro, its LEF, read access on the flat macro, the own rules on the macro, the periphery's layout fault |
 
-CI_TEXT
+CI (`.ci/run`) builds everything from source, runs `make test`, and then the three sign-offs side
+by side, each ngspice run one thread in its own folder. On a clean clone of commit 05eafcd with an
+empty HOME, on this machine's 8 cores, it took 1461 s (24.4 min); the last runs of the pin timing
+searches (`make pin_timing`) shared the machine during that run. The CI run of commit 3623ac3 on
+record, of the same netlists, benches and layout, took 1285 s. The tests gave 66 passes and the
+one listed miss (nsga2_constrained_run_strict in `tests/test_nsga2.tcl`). CPU minutes of each
+bench and corner in the run of commit 05eafcd (`doc/runtimes.sh`, also printed by CI), 179.6 CPU-min in all (damrow 153.7,
+column 11.9, macro 14.0), where the CI run of commit 3623ac3 took 154.8:
+
+| Configuration | Bench | Runs a corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|
+| column | read (short) | 1 | 2.4 | 2.7 | 2.3 | 2.3 | 2.2 |
+| column | rules | 1 | 0.0 | | | | |
+| damrow | butterfly | 30 | 0.3 | 0.2 | 0.2 | 0.1 | 0.1 |
+| damrow | ctrl_bench, ctrl_reset | 1 | 0.0 | | | | |
+| damrow | flow | 1 | 0.8 | | | | |
+| damrow | function | 1 | 14.7 | 15.5 | 13.8 | 15.1 | 14.3 |
+| damrow | hold | 30 | | 2.2 | 2.5 | | 2.5 |
+| damrow | model | 1 | 3.2 | 3.5 | 3.3 | 3.6 | 3.2 |
+| damrow | offset | 30 | 1.0 | 1.1 | 1.0 | 0.9 | 1.0 |
+| damrow | read | 1 | 5.1 | 5.7 | 4.7 | 5.4 | 4.6 |
+| damrow | sleep | 1 | | | 11.9 | | |
+| damrow | supply | 1 | 8.8 | | | | |
+| damrow | wake | 1 | | 2.7 | | | |
+| damrow | write_trip | 30 | 0.1 | 0.1 | 0.2 | 0.2 | 0.1 |
+| macro | read (short) | 1 | 2.7 | 3.1 | 2.6 | 2.5 | 2.4 |
+| macro | rules | 1 | 0.7 | | | | |
+
+The DRC, LVS and extraction of the six blocks and of the flat macro, the LEF check and the planted
+faults take under a minute each on top. The function bench at every corner is the longest run, so
+damrow's sign-off sets the time. Two cuts keep CI within 30 minutes without dropping a row,
+corner, sample or pattern: the read bench of `signoff/column.toml` and of `signoff/macro.toml`
+is the short read (word 1, then word 2 with every bit toggling) that the model bench holds against
+the model, which comes within 0.5 % of the whole read bench at every corner, and
+`signoff/damrow.toml` keeps the whole read bench, which also measures the split.
 
 ## Documents
 
