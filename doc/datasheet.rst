@@ -184,9 +184,9 @@ WL_EN low holds the CE and WE registers clear.
 The headers turn on at k, VDDP and the bitlines (held by PRE) come up within the half cycle, and
 the first access, launched at k, is read in cycle k+1: at ss_cold Q is valid 23.2 ns after edge k
 (wake bench, blocks extracted, CI run of commit 05eafcd). Q is low in sleep, but from the wake to
-the first read it is unknown: the SR latches come up with VDDP in either state (Q0 and Q1 both rise
-about 3 ns after edge k in the wake run at ss_cold behind ``doc/wake.png``, on the netlists of
-commit 4f7ab97 with the columns extracted, ``build/plots/wake.ss_cold``).
+the first read it is unknown: the SR latches come up with VDDP in either state (Q0 and Q1 rise
+3.7 and 4.0 ns after edge k in the wake run at ss_cold behind ``doc/wake.png``, flat extracted
+macro, ``build/plots/wake.ss_cold``).
 
 The controller's reset must be held low across a rising edge of CLK. A shorter pulse while asleep
 can let PRE fall at the next falling edge before VDDP and the bitlines are up, and the first access
@@ -300,12 +300,11 @@ model, from the damrow and macro sign-offs of the CI run of commit 05eafcd.
 .. image:: sleep_leakage.png
 
 Sleep leakage of the whole macro at 1.32 V against temperature, ff and tt process (Sleep leakage
-and wake-up note, with its runs). These runs are of the netlists of commit 4f7ab97, with the
-column drawn and the periphery schematic, and were not made again on the drawn periphery; the
-sign-off's figure at ff_hot on the drawn blocks is in the table above.
+and wake-up note, with its runs), on the drawn blocks extracted one at a time, from the layout
+and netlists of commit 05eafcd. The run at ff, 85 C is the sign-off's ff_hot corner.
 
 .. image:: wake.png
 
 Wake-up at ss_cold: SLEEP, WL_EN, PRE and CLK, then VDDA and VDDP, then Q0 and Q1, which rise with
-VDDP before the first read and settle on its word (Sleep leakage and wake-up note). As the plot
-above, from the netlists of commit 4f7ab97.
+VDDP before the first read and settle on its word (Sleep leakage and wake-up note), on the flat
+extracted macro of commit 05eafcd.

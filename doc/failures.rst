@@ -397,3 +397,15 @@ Each was found by the kit's KLayout deck or by netgen on the block alone, and fi
 - One NWell tie over a 26 um row of wordline drivers failed LU.a in the kit's deck; every row
   well has a tie at each end.
 
+
+The RC-extracted macro found no operating point at ss_cold
+----------------------------------------------------------
+
+The wordline and supply-drop budgets were run on an RC extraction of the flat macro (README,
+Layout, Budgets). At ff_hot the cut read ran in about 10 minutes, but at ss_cold ngspice found no
+operating point: gmin stepping and source stepping both failed ("Transient op failed, timestep
+too small", ``build/runs/rc3_ss_cold``, first run). An earlier try of the whole short read on
+such an extraction, at ss_cold and ff_hot, had not finished within signoff's time-out. The cut
+read now ends after its first read (36 ns), and at ss_cold it carries a 1 Tohm shunt on every
+node (``.option rshunt=1e12``), as the sleep bench does for its cold operating point; with it the
+operating point converged and the run finished.

@@ -203,7 +203,7 @@ try {
     set waves [file join [file dirname $log] wake_wave.dat]
     if {![file isfile $waves] || [file size $waves] == 0} { fail "$waves is missing" }
     gnuplot wake.gp [file join $root doc wake.png] [dict create data $waves wake_ns $wake_ns \
-        title "Wake-up at ss_cold, extracted column"]
+        title "Wake-up at ss_cold, flat extracted macro"]
 } on error message {
     fail $message
 }

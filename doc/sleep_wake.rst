@@ -4,11 +4,9 @@ Sleep leakage and wake-up
 In sleep both headers are off, the periphery floats down towards ground and the two-diode clamp
 holds the array at the retention voltage. The sleep bench measures the supply current of the
 settled sleep state, then wakes the macro and reads every word back. The wake bench times the
-first read after a wake. The runs below are of the netlists of commit 4f7ab97: the whole macro
-with the 16 columns extracted and the periphery schematic with estimated wire loads. They were not
-made again after the periphery was drawn; ``make macro_plots`` makes them again (the wake run now
-on the flat extracted macro, ``char/macro.toml``), and the sign-off's sleep and wake figures on
-the drawn blocks are in the README and the datasheet.
+first read after a wake. The runs below are of the layout, netlists and benches of commit
+05eafcd: the sleep runs on the six drawn blocks, each extracted alone (``signoff/damrow.toml``),
+and the wake run on the whole macro extracted flat (``char/macro.toml``).
 
 Sleep leakage against temperature
 ---------------------------------
@@ -16,19 +14,19 @@ Sleep leakage against temperature
 .. image:: sleep_leakage.png
 
 The sleep bench at 1.32 V, with the ff and the tt process, at four temperatures. The ff run at
-85 C is the ff_hot corner of the specification, and gives the sign-off figure of 206.2 nA again.
+85 C is the ff_hot corner of the specification, and gives the sign-off figure of 206.6 nA again.
 
 =========== ========== ============ ============== ======================================
 Process     Temp (C)   Leakage (nA) VDDA (mV)      Read back, bits wrong
 =========== ========== ============ ============== ======================================
-ff          -40        2.88         823.7          0
-ff          0          8.10         832.4          0
-ff          27         22.24        808.9          0
-ff          85         206.19       691.3          0
+ff          -40        2.85         823.8          0
+ff          0          8.07         832.7          0
+ff          27         22.23        809.3          0
+ff          85         206.62       691.8          0
 tt          -40        1.10         745.7          0
 tt          0          1.84         798.1          0
-tt          27         3.76         808.2          0
-tt          85         36.76        747.6          0
+tt          27         3.75         808.2          0
+tt          85         36.81        747.6          0
 =========== ========== ============ ============== ======================================
 
 Every run read all 16 words back without error. From 27 C to 85 C the leakage grows 9.3 times
@@ -38,7 +36,7 @@ shunt on every node (``.option rshunt=1e12``, needed for the cold operating poin
 0.2 nA from the macro's nodes by itself, which is a fifth of the tt figure at -40 C and under 1 %
 of it from 27 C up.
 
-Runs, one each, on the cells, layout, benches and controller of commit d8b5ad4:
+Runs, one each, on the cells, layout, benches and controller of commit 05eafcd:
 
 - ff: ``signoff sim signoff/damrow.toml sleep --corner ff_hot --at temp=T --samples 0 -j 1 --out
   build/plots/sleep.ff_hot.T``
@@ -50,11 +48,12 @@ Wake-up
 
 .. image:: wake.png
 
-The wake bench at ss_cold. sleep_req is sampled low at the rising edge at 30 ns, so SLEEP falls
-and PRE rises at once. VDDP reaches 90 % of the supply 2.7 ns later. VDDA starts from the clamp's
-440 mV and reaches 90 % at 40 ns and 98 % at 46 ns. WL_EN rises and PRE falls at the falling edge at 40 ns, and
-the first read is taken at 50 ns. Its last Q bit is valid 22.7 ns after the waking edge, as in the
-sign-off run, against the limit of 30 ns.
+The wake bench at ss_cold on the flat extracted macro. sleep_req is sampled low at the rising edge
+at 30 ns, so SLEEP falls and PRE rises at once. VDDP reaches 90 % of the supply 2.5 ns after SLEEP
+falls. VDDA starts from the clamp's 409 mV and reaches 90 % at 39.9 ns and 98 % at 45.5 ns. WL_EN
+rises and PRE falls at the falling edge at 40 ns, and the first read is taken at 50 ns. Its last
+Q bit is valid 23.2 ns after the waking edge (23.21 ns, against 23.16 ns for the sign-off's wake
+bench on the blocks extracted one at a time), against the limit of 30 ns.
 
 Note that Q0 and Q1 rise with VDDP, before any read. The output latches come up in a state of their
 own and hold it until the first read, so Q is low in sleep, valid after the first read, and

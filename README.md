@@ -217,31 +217,43 @@ jogs, the VDDA bus, the right channel) add 371 um2. The miss stands in `signoff/
 
 ### Budgets
 
-Extraction is capacitance only, so the two budgets that hang on resistance rest on hand estimates
-from the drawn widths and the kit's figures (Magic's extraction rules for the kit: 88 mohm a square
-on Metal2 to Metal5 and 9 ohm a via at the typical corner, 103 mohm and 20 ohm at the high one). An
-RC extraction of the flat macro (Magic, about 25,500 resistors) was tried for a read at ss_cold
-and at ff_hot, but ngspice did not finish either read within signoff's 30 minutes, so no
-simulated figure stands beside the estimates.
+Two budgets hang on resistance, which the sign-off's extraction (capacitance only) leaves out. They
+were taken from an RC extraction of the flat macro (Magic, `parasitics = "rc"`, 25,566 resistors)
+in a copy of the short read cut to its first read (word 1 at the edge at 30 ns, run to 36 ns),
+with the WL1 nodes at column 0 and column 15 and VDDP at HP's drain and at column 15's sense
+amplifier saved. At ss_cold the operating point needed a 1 Tohm shunt on every node, as the sleep
+bench uses for its cold one. These runs are outside CI (`build/scratch/rc3`, out
+`build/runs/rc3_ss_cold` and `build/runs/rc3_ff_hot`, layout of commit 05eafcd):
 
-- Wordline, far end against near end, at most 50 ps at ss_cold. A WL is a Metal3 line 0.30 um
-  wide across the 16 columns (57.6 um, 192 squares, 20 ohm at the high corner) with 32 access
-  gates. Its load is 38 fF of wire (2.4 fF a column) and about 9 fF of gate, so the line's own
-  distributed delay is R C / 2 = 0.5 ps, and the poly stub to each gate (about 33 ohm in an RC
-  extraction of one column) adds far less. The far end follows the near end within about 1 ps,
-  and the WL's rise time is its driver's.
-- Supply drop from the header to the farthest column, at most 10 mV. The largest current a
-  column draws in a read is 0.26 mA, at ff_hot with its Q rising (a copy of the short read with a
-  current sensor in two columns' VDDP, build/runs/ir_ff, blocks extracted; the header then gives
-  2.1 mA in all). Column 15 is the farthest from HP, 37 um along the header's VDDP bus (Metal3,
-  2.0 um wide). If all 10 columns right of HP draw their peak at once, the bus drops
-  2.6 mA x 1.7 ohm / 2 = 2.2 mV, plus 0.6 mV in the 4 um between HP and them. Then, for column 15
-  alone at 0.26 mA: the bus-to-track Via3 (4 cuts, 5 ohm) 1.3 mV, its Metal4 VDDP track (0.38 um
-  wide, 24 um up to the sense amplifier, 6.4 ohm) 1.7 mV, and the one Via3 onto the sense
-  amplifier's lower VDDP stripe (20 ohm, with about 0.2 mA through it) 4.0 mV. In all 9.8 mV at
-  the high corner's resistances and 6.3 mV at the typical ones; the Metal3 VDDP stripes that join
-  the 16 columns' tracks share the last via's current with the neighbouring column and leave
-  some margin beyond that.
+| Budget | Limit | RC extraction, ss_cold | RC extraction, ff_hot | Hand estimate |
+|---|---|---|---|---|
+| WL far end after near end | at most 50 ps at ss_cold | 0.26 ps (near end 1.869 ns after CLK) | 0.27 ps | about 1 ps |
+| VDDP drop from HP's drain to column 15 during the read | under 10 mV | 0.98 mV | 0.40 mV | 9.8 mV at the high corner's resistances |
+
+The hand estimates were made from the drawn widths and Magic's extraction rules for the kit (88
+mohm a square on Metal2 to Metal5 and 9 ohm a via at the typical corner, 103 mohm and 20 ohm at
+the high one):
+
+- Wordline. A WL is a Metal3 line 0.30 um wide across the 16 columns (57.6 um, 192 squares, 20
+  ohm at the high corner) with 32 access gates. Its load is 38 fF of wire (2.4 fF a column) and
+  about 9 fF of gate, so the line's own distributed delay is R C / 2 = 0.5 ps, and the poly stub
+  to each gate (about 33 ohm in an RC extraction of one column) adds far less.
+- Supply drop. The largest current a column draws in a read is 0.26 mA, at ff_hot with its Q
+  rising (a copy of the short read with a current sensor in two columns' VDDP, build/runs/ir_ff,
+  blocks extracted; the header then gives 2.1 mA in all). Column 15 is the farthest from HP, 37 um
+  along the header's VDDP bus (Metal3, 2.0 um wide). If all 10 columns right of HP draw their peak
+  at once, the bus drops 2.6 mA x 1.7 ohm / 2 = 2.2 mV, plus 0.6 mV in the 4 um between HP and
+  them. Then, for column 15 alone at 0.26 mA: the bus-to-track Via3 (4 cuts, 5 ohm) 1.3 mV, its
+  Metal4 VDDP track (0.38 um wide, 24 um up to the sense amplifier, 6.4 ohm) 1.7 mV, and the one
+  Via3 onto the sense amplifier's lower VDDP stripe (20 ohm, with about 0.2 mA through it)
+  4.0 mV.
+
+The estimate of the drop is ten times the extraction's, since it puts every column's peak on one
+path at once, through a single via, at the high corner's resistances, while the Metal3 VDDP
+stripes that join the 16 columns' tracks share the current. The extraction's figure was not
+checked against a second extractor. VDDP as a whole droops by 52 to 89 mV in a read (Crossings),
+and nearly all of it is already there at HP's drain: in the ff_hot run HP's drain fell to
+1.2447 V and column 15's supply to 1.2449 V, at the same instant.
 
 ## Model
 
@@ -443,7 +455,7 @@ the model, which comes within 0.5 % of the whole read bench at every corner, and
 - `doc/datasheet.rst`: pins, timing, the characteristics with the view and run of each figure.
 - `doc/pin_timing.rst`: pin setup and hold at ss_cold and ff_hot (`make pin_timing`).
 - `doc/sleep_wake.rst`, `doc/sleep_leakage.png`, `doc/wake.png`: sleep leakage against temperature
-  at 1.32 V and the wake-up waveform at ss_cold (`make macro_plots`), from the netlists of commit
-  4f7ab97, before the periphery was drawn.
+  at 1.32 V on the drawn blocks and the wake-up waveform at ss_cold on the flat extracted macro
+  (`make macro_plots`), from commit 05eafcd.
 - `doc/read_access.png`: read access at each corner, blocks extracted, flat extracted macro and
   model.
