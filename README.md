@@ -359,9 +359,9 @@ least energy: bitcell row 1 with sense amplifier row 13.
 
 | Figure | Predicted by `sizing/macro.tcl` | Transistors |
 |---|---|---|
-| Access time at ss_cold | 1.49 ns | 3.12 ns (read bench, blocks extracted) |
-| Energy per access at tt | 1.30 pJ | 2.21 pJ (92.2 uA x 1.2 V / 50 MHz, supply bench, alternating reads and writes, blocks extracted) |
-| Sleep leakage at ff_hot | 267 nA (cells at 0.93 nA with bitlines at ground, plus 30 nA of periphery) | 206.6 nA (sleep bench, bitlines floating, blocks extracted) |
+| Access time at ss_cold | 1.49 ns | 3.12 ns (read bench, blocks extracted, CI run of commit 05eafcd) |
+| Energy per access at tt | 1.30 pJ | 2.21 pJ (92.2 uA x 1.2 V / 50 MHz, supply bench, alternating reads and writes, blocks extracted, same run) |
+| Sleep leakage at ff_hot | 267 nA (cells at 0.93 nA with bitlines at ground, plus 30 nA of periphery) | 206.6 nA (sleep bench, bitlines floating, blocks extracted, same run) |
 
 The access prediction took 0.80 ns from the clock pin to the wordline, an estimate made before the
 decoder was built. On the drawn blocks the wordline rises 1.86 ns after the clock at ss_cold (the
